@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, with only the specification and the plan
+in hand. Each finding below names a case that fails, worked by hand from the SG13G2 process
+specification. The fixes are part of the design, and the last column names the bench or run that
+holds each case now. Figures in the failing cases are the reviewers' estimates, and the benches
+replace them.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Code 15 was the top frequency and the sweep ran upward, so every step up in code raised the
+       frequency and counted as a reversal (15 at every corner).
+     - high
+     - Code bits switch capacitance on through non-inverting drivers, so code 0 is the top
+       frequency. A reversal is a step up in code whose frequency does not fall. Power is taken at
+       code 0 doubled.
+     - sweep: ring_monotonic, dbl_monotonic, power
+   * - R2
+     - The two kinds of doubled cycle (started by a rising or a falling ring edge) take opposite
+       duty errors from a stage's rise/fall difference. At a ratio of 1.13 they read 46.1% and
+       54.1% while the mean reads 50.0%. A bank of one MOS type loads the two edges differently.
+     - high
+     - Every duty figure is the worst of the two kinds, each averaged over its own cycles. Each bank
+       unit pairs an NMOS capacitor switched to vss with a PMOS capacitor switched to vdd.
+     - duty: duty_trimmed; sweep: duty_untrimmed; top: function, duty_mismatch; benches/stage.sp
+       prints rise and fall delay per code
+   * - R3
+     - With one filter driven by the output buffer and the other by a weak complement inverter, the
+       pull-up current gives 0.9% to 2% of duty offset at ss_1p08V_m20C, so 51% reads low. The
+       pull-ups also drew 0.36 mW with the detector off.
+     - high
+     - Both filters are driven by identical inverters A and B with equal loads, and the pull-ups are
+       switched off with det_en.
+     - detect: detector_sign at every corner; top; sweep: power
+   * - R4
+     - A search that keeps a bit while cmp is 1 ends on the largest code above 50%, up to a whole
+       step high, and with comparator offset the stack reaches 4.3% at code 0.
+     - medium
+     - A half-weight leg that is off while det_en is high and on otherwise, so the kept code lands
+       within half a step. Steps are budgeted at 2.0% on the real 1/(G0 + g t) law.
+     - top: duty_mismatch over 8 seeds; model: search_code (not built yet); a trim_logic case
+       (not built yet)
+   * - R5
+     - A flat 10 ps pulse-width budget costs about 2.75% of duty at ff_1p32V_m20C, where the top
+       doubled frequency is near 7 GHz.
+     - high
+     - Distortion from the XNOR to clk_out within 1% of the top-code doubled period at each corner
+       (about 4 ps fast, 10 ps slow), with a symmetric XNOR and a mux and buffer whose stages cancel
+       their N and P asymmetry.
+     - duty at ff_1p32V_m20C; benches/pulsewidth.sp at code 0 frequencies
+   * - R6
+     - "15 units add 1.3 C_f" gives a ratio of 2.3 only if an off unit adds nothing. With
+       C_off/C_on = 0.13 the ratio is 1.97 at typical and 1.89 at ff with cap bcs.
+     - high
+     - The ratio is budgeted as (C_f + 15 C_u)/(C_f + 15 r C_u) at the fast corner's capacitance,
+       and the off-state load is counted in the top frequency.
+     - sweep: ring_range at every corner; benches/stage.sp prints r
+   * - R7
+     - The first CPU estimate left out part of the runs and came to about 336 CPU-minutes, 42
+       minutes on 8 cores.
+     - medium
+     - The untrimmed duty comes from the sweep's doubled half, codes dwell 5 ns, bank bits are
+       multi-finger devices and faults use the shortest bench that shows them.
+     - wall time of the whole CI run, recorded in the README
+   * - R8
+     - The model's stage delay would come from the schematic while the model is compared with the
+       extracted ring, which extraction slows by up to 12%.
+     - high
+     - The layout script will also draw an open chain of three ring stages, and the model will take
+       its stage delay from that chain's extraction.
+     - open: the layout and the model are not built yet (signoff/pending)
+   * - R9
+     - A change of dbl at any ring phase cuts a runt pulse on clk_out (30 ps at ss_1p08V_m20C, code
+       8, for a change 30 ps after a ring edge).
+     - medium
+     - The mux select is retimed by a flop on the tracking output's edge, at a moment where both mux
+       inputs are high and share their next edge.
+     - top: min_pulse_ps over both changes of dbl
+   * - R10
+     - A 60 ns detect bench cannot settle both filters from 44% and from 56% before the steps.
+     - low
+     - The filters start settled and the bench is about 85 ns long.
+     - detect
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - One tracking inverter cannot delay its output by a quarter period. After a sharp input edge
+       the first half of its swing never takes longer than the second, so its 50% crossing stays
+       below T/4 unless the swing collapses (an RC model gives 34% at full swing, 44% at a 24%
+       swing), which leaves no room above 50% for the trim.
+     - high
+     - The tracking delay is two cascaded copies of a ring stage, each scaled to 0.75 of a stage
+       delay, so t_d is 1.5 stage delays with both stages at full swing. The doubler gate becomes an
+       XNOR to keep the output polarity, and the retiming flop takes the tracking output's falling
+       edge.
+     - sweep: duty_untrimmed; duty: duty_trimmed; benches/core.sp trim range per corner
+   * - S2
+     - The duty budgets add up to 3.5% (1.0% quantisation, 1.0% from a 3% rise/fall difference,
+       1.5% over codes) against the 3% of the binding row, with nothing left for extraction.
+     - medium
+     - The worst cycle is budgeted as one sum with a reserve for extraction: 1.0% quantisation,
+       0.4% from rise/fall (a 1.2% delay difference), 0.8% over codes, 0.8% reserve.
+     - duty: duty_trimmed; top: duty_mismatch
+   * - S3
+     - If the detect bench sets 51% and 49% at its source, up to 0.6% of distortion in the output
+       stage can hide a detector threshold at 51.3%, so a true 51% at clk_out would be decided low.
+     - high
+     - The 51% and 49% are defined at clk_out. The bench measures clk_out's duty, trims its source
+       at each corner to reach the target there, and fails when clk_out is off by more than 0.1%.
+     - detect: detector_sign at every corner

@@ -1,0 +1,77 @@
+"""Figures of the sweep bench: frequency per code in both modes, power and untrimmed duty."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waveform as wf
+
+CODE_PINS = ["code0", "code1", "code2", "code3"]
+SETTLE = 1.5e-9
+SHORTEST_WINDOW = 1.0e-9
+
+
+def code_windows(columns, vdd):
+    time = wf.column(columns, "time")
+    controls = {name: wf.column(columns, f"v({name})") for name in CODE_PINS + ["dbl"]}
+    spans = [span for span in wf.windows(time, controls, vdd / 2) if span[1] - span[0] >= SHORTEST_WINDOW]
+    table = {}
+    for start, end, bits in spans:
+        key = (int(bits["dbl"]), wf.code_of(bits, CODE_PINS))
+        if key in table:
+            raise wf.MeasureError(f"mode {key[0]} code {key[1]} appears twice")
+        table[key] = (start, end)
+    missing = [(mode, code) for mode in (0, 1) for code in range(16) if (mode, code) not in table]
+    if missing:
+        raise wf.MeasureError(f"no window for (mode, code) {missing}")
+    return table
+
+
+def measure(columns, vdd):
+    time = wf.column(columns, "time")
+    clock = wf.column(columns, "v(clk_out)")
+    rising, falling = wf.crossings(time, clock, vdd / 2)
+    table = code_windows(columns, vdd)
+
+    frequency = {}
+    duty = {}
+    for (mode, code), (start, end) in table.items():
+        cycle_list = wf.cycles(rising, falling, start + SETTLE, end)
+        frequency[mode, code] = wf.frequency(cycle_list)
+        if mode == 1:
+            duty[code] = wf.worst_duty(wf.duty_by_kind(cycle_list))
+
+    ring = [frequency[0, code] for code in range(16)]
+    doubled = [frequency[1, code] for code in range(16)]
+
+    start, end = table[1, 0]
+    current = [-value for value in wf.column(columns, "i(vmacro)")]
+    power = vdd * wf.average(time, current, start + SETTLE, end)
+
+    return {
+        "f_dbl_max": max(doubled) / 1e9,
+        "ring_ratio": max(ring) / min(ring),
+        "ring_reversals": wf.reversals(ring),
+        "dbl_reversals": wf.reversals(doubled),
+        "power_mw": power * 1e3,
+        "duty_untrim_worst": wf.worst_duty(duty.values()),
+    }, ring, doubled, duty
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        figures, ring, doubled, duty = measure(wf.read_wrdata(os.path.join(folder, "sweep.dat")), vdd)
+        for code in range(16):
+            print(f"code {code:2d}: ring {ring[code] / 1e9:.4f} GHz, doubled {doubled[code] / 1e9:.4f} GHz, duty {duty[code]:.2f} %")
+        for name, value in figures.items():
+            wf.figure(name, value)
+    except (wf.MeasureError, KeyError, ValueError) as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,93 @@
+"""Figures of the top bench: start-up, the search's result and duty over the 16 doubled codes."""
+
+import math
+import os
+import statistics
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waveform as wf
+
+CODE_PINS = ["code0", "code1", "code2", "code3"]
+TRIM_PINS = ["trim0", "trim1", "trim2"]
+SETTLE = 1.5e-9
+SHORTEST_WINDOW = 1.0e-9
+STEADY_CYCLES = 8
+STEADY_SPREAD = 0.10
+
+
+def start_time(time, supply, rising, vdd):
+    """First rising clk_out edge after which STEADY_CYCLES periods lie within 10% of their median."""
+    powered = next((moment for moment, value in zip(time, supply) if value >= 0.9 * vdd), None)
+    if powered is None:
+        raise wf.MeasureError("the supply never reaches 90%")
+    edges = [moment for moment in rising if moment >= powered]
+    for index in range(len(edges) - STEADY_CYCLES):
+        periods = [later - earlier for earlier, later in zip(edges[index:index + STEADY_CYCLES + 1], edges[index + 1:])]
+        middle = statistics.median(periods)
+        if all(abs(period - middle) <= STEADY_SPREAD * middle for period in periods):
+            return edges[index] - powered, edges[index]
+    raise wf.MeasureError("clk_out never settles after the supply ramp")
+
+
+def measure(columns, vdd):
+    time = wf.column(columns, "time")
+    clock = wf.column(columns, "v(clk_out)")
+    rising, falling = wf.crossings(time, clock, vdd / 2)
+
+    start, settled_at = start_time(time, wf.column(columns, "v(vdd)"), rising, vdd)
+
+    released = wf.crossings(time, wf.column(columns, "v(rst_n)"), vdd / 2)[0]
+    finished = wf.crossings(time, wf.column(columns, "v(done)"), vdd / 2)[0]
+    if not released or not finished:
+        raise wf.MeasureError("reset is never released or the search never finishes")
+    reference = wf.crossings(time, wf.column(columns, "v(clk_ref)"), vdd / 2)[0]
+    reference_period = (reference[-1] - reference[0]) / (len(reference) - 1)
+    search_cycles = math.ceil((finished[0] - released[0]) / reference_period - 1e-6)
+
+    trim_code = sum(1 << position for position, name in enumerate(TRIM_PINS) if wf.column(columns, f"v({name})")[-1] > vdd / 2)
+
+    controls = {name: wf.column(columns, f"v({name})") for name in CODE_PINS + ["dbl"]}
+    duty = {}
+    for window_start, window_end, bits in wf.windows(time, controls, vdd / 2):
+        if window_start < finished[0] or window_end - window_start < SHORTEST_WINDOW or not bits["dbl"]:
+            continue
+        code = wf.code_of(bits, CODE_PINS)
+        if code in duty:
+            raise wf.MeasureError(f"doubled code {code} appears twice after the search")
+        cycle_list = wf.cycles(rising, falling, window_start + SETTLE, window_end)
+        duty[code] = wf.worst_duty(wf.duty_by_kind(cycle_list))
+    missing = [code for code in range(16) if code not in duty]
+    if missing:
+        raise wf.MeasureError(f"no doubled window after the search for codes {missing}")
+
+    widths = wf.pulses(time, clock, vdd / 2, start=settled_at)
+    if not widths:
+        raise wf.MeasureError("no clk_out pulse after start-up")
+
+    return {
+        "duty_worst": wf.worst_duty(duty.values()),
+        "start_ns": start * 1e9,
+        "trim_code": trim_code,
+        "trim_cycles": search_cycles,
+        "min_pulse_ps": min(widths) * 1e12,
+    }, duty
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        figures, duty = measure(wf.read_wrdata(os.path.join(folder, "top.dat")), vdd)
+        for code in range(16):
+            print(f"code {code:2d}: duty {duty[code]:.2f} %")
+        for name, value in figures.items():
+            wf.figure(name, value)
+    except (wf.MeasureError, KeyError, ValueError) as error:
+        print(f"top: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

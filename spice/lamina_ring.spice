@@ -1,0 +1,27 @@
+.subckt lamina_ring b0 b1 b2 b3 bb0 bb1 bb2 bb3 n3 ring_clk vdd vss
+
+* RING
+x1 n3 n1 b0 b1 b2 b3 bb0 bb1 bb2 bb3 vdd vss lamina_vdi
+x2 n1 n2 b0 b1 b2 b3 bb0 bb1 bb2 bb3 vdd vss lamina_vdi
+x3 n2 n3 b0 b1 b2 b3 bb0 bb1 bb2 bb3 vdd vss lamina_vdi
+
+* DUMMY STAGE INPUTS
+* n3 also drives the first tracking stage, so n1 and n2 each carry one more stage input.
+* The dummies keep their banks off to save power, since only their input load matters.
+xdum1 n1 dum1 vss vss vss vss vdd vdd vdd vdd vdd vss lamina_vdi
+xdum2 n2 dum2 vss vss vss vss vdd vdd vdd vdd vdd vss lamina_vdi
+
+* TAPS
+xtap1 tap1 n1 vdd vss sg13g2_inv_1
+xtap2 tap2 n2 vdd vss sg13g2_inv_1
+xtap3 ring_clk n3 vdd vss sg13g2_inv_1
+
+* WIRE LOAD ESTIMATE
+cw1 n1 vss 3f
+cw2 n2 vss 3f
+cw3 n3 vss 3f
+cwd1 dum1 vss 1f
+cwd2 dum2 vss 1f
+cwt1 tap1 vss 1f
+cwt2 tap2 vss 1f
+.ends

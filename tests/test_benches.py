@@ -1,0 +1,149 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
+sys.path.insert(0, os.path.dirname(__file__))
+import duty_search
+import sweep
+import top
+import waveform as wf
+from signals import doubled_edges, square
+
+VDD = 1.2
+DWELL = 5e-9
+STEP = 5e-12
+
+
+def ring_frequency(code):
+    return 2.0e9 / (1 + 0.08 * code)
+
+
+def window_edges(start, mode, code, duty_a, duty_b):
+    frequency = ring_frequency(code) * (2 if mode else 1)
+    period = 1 / frequency
+    return doubled_edges(start + 0.2e-9, start + DWELL - 0.05e-9, duty_a / 100 * period, period, duty_b / 100 * period, period)
+
+
+def control_columns(time, schedule, names):
+    """Logic levels of each name over time, from a list of (start, {name: bit})."""
+    columns = {name: [] for name in names}
+    for moment in time:
+        current = [bits for start, bits in schedule if start <= moment][-1]
+        for name in names:
+            columns[name].append(VDD if current[name] else 0.0)
+    return columns
+
+
+def sweep_columns(duty_of=lambda mode, code: (49.0, 51.0), skip=None, frequency_of=None):
+    edges, schedule = [], []
+    start = 0.0
+    for mode in (0, 1):
+        for code in range(16):
+            if (mode, code) == skip:
+                continue
+            bits = {f"code{bit}": (code >> bit) & 1 for bit in range(4)}
+            bits["dbl"] = mode
+            schedule.append((start, bits))
+            edges += window_edges(start, mode, code, *duty_of(mode, code))
+            start += DWELL
+    time, clock = square(edges, start - STEP, VDD, step=STEP)
+    columns = {"time": time, "v(clk_out)": clock}
+    for name, values in control_columns(time, schedule, ["code0", "code1", "code2", "code3", "dbl"]).items():
+        columns[f"v({name})"] = values
+    columns["i(vmacro)"] = [-1e-3] * len(time)
+    return columns
+
+
+# SWEEP
+
+def test_sweep_known_answer():
+    def duty(mode, code):
+        return (45.5, 51.0) if (mode, code) == (1, 6) else (49.0, 51.0)
+    figures, ring, doubled, _ = sweep.measure(sweep_columns(duty), VDD)
+    assert figures["f_dbl_max"] == pytest.approx(4.0, rel=2e-3)
+    assert figures["ring_ratio"] == pytest.approx(1 + 0.08 * 15, rel=2e-3)
+    assert figures["ring_reversals"] == 0
+    assert figures["dbl_reversals"] == 0
+    assert figures["duty_untrim_worst"] == pytest.approx(45.5, abs=0.1)
+    assert figures["power_mw"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_sweep_missing_window_fails():
+    with pytest.raises(wf.MeasureError):
+        sweep.measure(sweep_columns(skip=(1, 15)), VDD)
+
+
+def test_sweep_missing_current_fails():
+    columns = sweep_columns()
+    del columns["i(vmacro)"]
+    with pytest.raises(wf.MeasureError):
+        sweep.measure(columns, VDD)
+
+
+# TOP
+
+def top_columns(duty_high_code=None):
+    """Start-up at 3 ns, search until 60 ns at code 8, then 16 doubled codes."""
+    schedule = [(0.0, {"code0": 0, "code1": 0, "code2": 0, "code3": 1, "dbl": 1, "done": 0, "rst_n": 0})]
+    schedule.append((10e-9, dict(schedule[0][1], rst_n=1)))
+    edges = window_edges(3e-9, 1, 8, 50.0, 50.0)
+    edges += window_edges(8e-9, 1, 8, 50.0, 50.0) + window_edges(13e-9, 1, 8, 50.0, 50.0)
+    start = 60e-9
+    for code in range(16):
+        bits = {f"code{bit}": (code >> bit) & 1 for bit in range(4)}
+        schedule.append((start, dict(bits, dbl=1, done=1, rst_n=1)))
+        duty = (48.0, 53.2) if code == duty_high_code else (49.5, 50.5)
+        edges += window_edges(start, 1, code, *duty)
+        start += DWELL
+    time, clock = square(edges, start - STEP, VDD, step=STEP)
+    columns = {"time": time, "v(clk_out)": clock}
+    names = ["code0", "code1", "code2", "code3", "dbl", "done", "rst_n"]
+    for name, values in control_columns(time, schedule, names).items():
+        columns[f"v({name})"] = values
+    columns["v(vdd)"] = [min(VDD, VDD * moment / 1e-9) for moment in time]
+    reference = [VDD if (moment % 20e-9) < 10e-9 else 0.0 for moment in time]
+    columns["v(clk_ref)"] = reference
+    for name, bit in (("trim0", 1), ("trim1", 0), ("trim2", 1)):
+        columns[f"v({name})"] = [VDD * bit] * len(time)
+    return columns
+
+
+def test_top_known_answer():
+    figures, duty = top.measure(top_columns(duty_high_code=11), VDD)
+    assert figures["duty_worst"] == pytest.approx(53.2, abs=0.1)
+    assert figures["trim_code"] == 5
+    assert figures["trim_cycles"] == 3
+    assert figures["start_ns"] == pytest.approx(3.2 - 0.9, abs=0.05)
+    assert figures["min_pulse_ps"] == pytest.approx(0.495 * 250, abs=0.5)
+
+
+def test_top_without_done_fails():
+    columns = top_columns()
+    columns["v(done)"] = [0.0] * len(columns["time"])
+    with pytest.raises(wf.MeasureError):
+        top.measure(columns, VDD)
+
+
+# DUTY SEARCH
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_trim_in_both_orders(order):
+    duty = {0: 56.0, 1: 54.1, 2: 52.2, 3: 50.4, 4: 48.6, 5: 47.0, 6: 45.4, 7: 43.9}
+    items = dict(list(duty.items())[::order])
+    assert duty_search.best_trim(items) == 3
+
+
+def test_best_trim_tie_takes_lower():
+    assert duty_search.best_trim({5: 49.0, 4: 51.0}) == 4
+
+
+def test_levels_hold_and_count():
+    assert duty_search.levels(False, 5, "t", 3, 1.2) == "t0lo=1.2 t0hi=1.2 t1lo=0.0 t1hi=0.0 t2lo=1.2 t2hi=1.2"
+    assert duty_search.levels(True, 0, "c", 1, 1.2) == "c0lo=0.0 c0hi=1.2"
+
+
+def test_deck_without_levels_fails(tmp_path):
+    with pytest.raises(wf.MeasureError):
+        duty_search.write_deck(tmp_path / "deck.sp", "title\nr1 a 0 1\n.end\n", "h", "n", "/root", "", "", 1e-9)
