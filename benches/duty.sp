@@ -44,6 +44,9 @@ xdref srcref clk_ref vdrv pin_driver
 xdco code0 code1 code2 code3 dbl trim0 trim1 trim2 det_en clk_ref clk_out cmp vdd 0 lamina_dco
 cload clk_out 0 50f
 
+* A ring started from its operating point takes about 10 ns to leave it, so one node starts low.
+.ic v(xdco.xcore.xring.n1)=0
+
 .control
 save v(clk_out) v(code0) v(code1) v(code2) v(code3) v(trim0) v(trim1) v(trim2)
 run

@@ -55,7 +55,7 @@ cload clk_out 0 50f
 
 .control
 save v(clk_out) v(vdd) v(clk_ref) v(rst_n) v(done) v(code0) v(code1) v(code2) v(code3) v(dbl) v(trim0) v(trim1) v(trim2)
-tran 4p 283n
+tran 4p 280n
 set wr_singlescale
 set wr_vecnames
 wrdata top.dat v(clk_out) v(vdd) v(clk_ref) v(rst_n) v(done) v(code0) v(code1) v(code2) v(code3) v(dbl) v(trim0) v(trim1) v(trim2)

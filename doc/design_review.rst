@@ -33,7 +33,9 @@ First review
        54.1% while the mean reads 50.0%. A bank of one MOS type loads the two edges differently.
      - high
      - Every duty figure is the worst of the two kinds, each averaged over its own cycles. Each bank
-       unit pairs an NMOS capacitor switched to vss with a PMOS capacitor switched to vdd.
+       unit pairs an NMOS capacitor with a PMOS twin, so both edges see the same load. The plan
+       switched each capacitor through a series switch to a rail. We switch each by its gate
+       instead (see R6).
      - duty: duty_trimmed; sweep: duty_untrimmed; top: function, duty_mismatch; benches/stage.sp
        prints rise and fall delay per code
    * - R3
@@ -65,7 +67,10 @@ First review
        C_off/C_on = 0.13 the ratio is 1.97 at typical and 1.89 at ff with cap bcs.
      - high
      - The ratio is budgeted as (C_f + 15 C_u)/(C_f + 15 r C_u) at the fast corner's capacitance,
-       and the off-state load is counted in the top frequency.
+       and the off-state load is counted in the top frequency. The series-switched unit of the plan
+       measured r = 0.25 to 0.41, because the gate still sees the body through the depletion layer
+       when the channel floats. The bank capacitors now have source and drain on the node and the
+       code line on the gate, which measured r near 0.10.
      - sweep: ring_range at every corner; benches/stage.sp prints r
    * - R7
      - The first CPU estimate left out part of the runs and came to about 336 CPU-minutes, 42
@@ -112,10 +117,11 @@ Second review
        below T/4 unless the swing collapses (an RC model gives 34% at full swing, 44% at a 24%
        swing), which leaves no room above 50% for the trim.
      - high
-     - The tracking delay is two cascaded copies of a ring stage, each scaled to 0.75 of a stage
-       delay, so t_d is 1.5 stage delays with both stages at full swing. The doubler gate becomes an
-       XNOR to keep the output polarity, and the retiming flop takes the tracking output's falling
-       edge.
+     - The tracking delay is two cascaded stages of the ring's own topology, each driven to 0.75 of
+       a stage delay by extra legs, so t_d is 1.5 stage delays with both stages at full swing. All
+       five nodes carry the same load (two stage inputs, one tap, the same wire), so the ratio holds
+       at every code. The doubler gate becomes an XNOR to keep the output polarity, and the
+       retiming flop is clocked by the tracking tap.
      - sweep: duty_untrimmed; duty: duty_trimmed; benches/core.sp trim range per corner
    * - S2
      - The duty budgets add up to 3.5% (1.0% quantisation, 1.0% from a 3% rise/fall difference,

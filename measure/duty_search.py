@@ -58,9 +58,10 @@ def write_spiceinit(folder):
             handle.write(f"osdi {model}\n")
 
 
-def simulate(folder, name):
+def simulate(folder, name, root):
     log = os.path.join(folder, f"{name}.log")
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", log], cwd=folder)
+    # The SPICE levels include each other through $ROOT, which ngspice reads from the environment.
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", log], cwd=folder, env=dict(os.environ, ROOT=root))
     if result.returncode != 0:
         raise wf.MeasureError(f"ngspice failed on {name}.sp (exit {result.returncode}); see {log}")
     with open(log) as handle:
@@ -113,12 +114,12 @@ def main():
 
         write_deck(os.path.join(folder, "duty_search.sp"), template, header, netlist, root,
                    levels(False, SEARCH_CODE, "c", 4, vdd), levels(True, 0, "t", 3, vdd), LEAD + 8 * DWELL)
-        search = duty_per_window(simulate(folder, "duty_search"), vdd, TRIM_PINS, CODE_PINS, SEARCH_CODE)
+        search = duty_per_window(simulate(folder, "duty_search", root), vdd, TRIM_PINS, CODE_PINS, SEARCH_CODE)
         best = best_trim(search)
 
         write_deck(os.path.join(folder, "duty_hold.sp"), template, header, netlist, root,
                    levels(True, 0, "c", 4, vdd), levels(False, best, "t", 3, vdd), LEAD + 16 * DWELL)
-        hold = duty_per_window(simulate(folder, "duty_hold"), vdd, CODE_PINS, TRIM_PINS, best)
+        hold = duty_per_window(simulate(folder, "duty_hold", root), vdd, CODE_PINS, TRIM_PINS, best)
 
         for code in sorted(search):
             print(f"trim {code}: duty {search[code]:.2f} % at ring code {SEARCH_CODE}")
