@@ -37,7 +37,7 @@ def measure(columns, vdd):
     duty = {}
     for (mode, code), (start, end) in table.items():
         cycle_list = wf.cycles(rising, falling, start + SETTLE, end)
-        frequency[mode, code] = wf.frequency(cycle_list)
+        frequency[mode, code] = wf.frequency(cycle_list, pairs=mode == 1)
         if mode == 1:
             duty[code] = wf.worst_duty(wf.duty_by_kind(cycle_list))
 

@@ -113,7 +113,10 @@ def cycles(rising, falling, start, end):
     return result
 
 
-def frequency(cycle_list):
+def frequency(cycle_list, pairs=False):
+    """Mean frequency; with pairs, over an even count so both kinds of doubled cycle weigh alike."""
+    if pairs:
+        cycle_list = cycle_list[:len(cycle_list) // 2 * 2]
     if not cycle_list:
         raise MeasureError("no complete cycle")
     return len(cycle_list) / sum(period for period, _ in cycle_list)

@@ -33,6 +33,12 @@ def test_unequal_periods_weight_each_kind():
     assert wf.frequency(cycle_list) == pytest.approx(1 / 200e-12, rel=2e-3)
 
 
+def test_frequency_over_pairs_drops_the_odd_cycle():
+    cycle_list = [(180e-12, 90e-12), (220e-12, 110e-12), (180e-12, 90e-12)]
+    assert wf.frequency(cycle_list, pairs=True) == pytest.approx(1 / 200e-12)
+    assert wf.frequency(cycle_list) == pytest.approx(3 / 580e-12)
+
+
 def test_inverted_clock_reads_the_complement():
     edges = doubled_edges(0.1e-9, 10e-9, 60e-12, 200e-12, 60e-12, 200e-12)
     time, values = square(edges, 10e-9, VDD)
