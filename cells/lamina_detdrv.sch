@@ -111,3 +111,4 @@ C {opin.sym} -300 -240 0 0 {name=p3 lab=out_b}
 C {ipin.sym} -300 -210 0 0 {name=p4 lab=en_b}
 C {iopin.sym} -300 -180 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 -150 0 0 {name=p6 lab=vss}
+T {N at two thirds of P, as in sg13g2_inv_4, for equal rise and fall} 340 100 0 0 0.2 0.2 {}

@@ -77,7 +77,8 @@ def simulate(folder, name, root):
 
 def duty_per_window(columns, vdd, pins, fixed_pins, fixed_value):
     time = wf.column(columns, "time")
-    rising, falling = wf.crossings(time, wf.column(columns, "v(clk_out)"), vdd / 2)
+    clock = wf.column(columns, "v(clk_out)")
+    rising, falling = wf.crossings(time, clock, vdd / 2)
     controls = {name: wf.column(columns, f"v({name})") for name in pins + fixed_pins}
     duty = {}
     for start, end, bits in wf.windows(time, controls, vdd / 2):
@@ -88,7 +89,9 @@ def duty_per_window(columns, vdd, pins, fixed_pins, fixed_value):
         key = wf.code_of(bits, pins)
         if key in duty:
             raise wf.MeasureError(f"input code {key} appears twice")
-        duty[key] = wf.worst_duty(wf.duty_by_kind(wf.cycles(rising, falling, start + SETTLE, end)))
+        duty[key], note = wf.window_duty(time, clock, vdd / 2, rising, falling, start + SETTLE, end)
+        if note:
+            print(f"no whole doubled cycles of each kind at input code {key}: {note}")
     expected = range(1 << len(pins))
     missing = [key for key in expected if key not in duty]
     if missing:

@@ -7,7 +7,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveform as wf
 
 CODE_PINS = ["code0", "code1", "code2", "code3"]
-SETTLE = 1.5e-9
+# The 5 ns dwell leaves only three or four doubled cycles at code 15 at the slow corners, so a
+# kind may be averaged over one cycle here.
+SETTLE = 1.0e-9
 SHORTEST_WINDOW = 1.0e-9
 
 
@@ -35,11 +37,23 @@ def measure(columns, vdd):
 
     frequency = {}
     duty = {}
+    broken = []
     for (mode, code), (start, end) in table.items():
-        cycle_list = wf.cycles(rising, falling, start + SETTLE, end)
-        frequency[mode, code] = wf.frequency(cycle_list, pairs=mode == 1)
-        if mode == 1:
-            duty[code] = wf.worst_duty(wf.duty_by_kind(cycle_list))
+        if mode == 0:
+            try:
+                frequency[mode, code] = wf.frequency(wf.cycles(rising, falling, start + SETTLE, end))
+            except wf.MeasureError as error:
+                raise wf.MeasureError(f"ring mode, code {code}: {error}") from None
+            continue
+        duty[code], note = wf.window_duty(time, clock, vdd / 2, rising, falling, start + SETTLE, end, minimum=1)
+        if note:
+            # A doubled output that loses pulses is a result too: its frequency is the count of
+            # rising edges over the window.
+            edges = [moment for moment in rising if start + SETTLE <= moment <= end]
+            frequency[mode, code] = len(edges) / (end - start - SETTLE)
+            broken.append(f"doubled code {code}: {note}")
+        else:
+            frequency[mode, code] = wf.frequency(wf.cycles(rising, falling, start + SETTLE, end), pairs=True)
 
     ring = [frequency[0, code] for code in range(16)]
     doubled = [frequency[1, code] for code in range(16)]
@@ -55,14 +69,16 @@ def measure(columns, vdd):
         "dbl_reversals": wf.reversals(doubled),
         "power_mw": power * 1e3,
         "duty_untrim_worst": wf.worst_duty(duty.values()),
-    }, ring, doubled, duty
+    }, ring, doubled, duty, broken
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        figures, ring, doubled, duty = measure(wf.read_wrdata(os.path.join(folder, "sweep.dat")), vdd)
+        figures, ring, doubled, duty, broken = measure(wf.read_wrdata(os.path.join(folder, "sweep.dat")), vdd)
+        for line in broken:
+            print(f"no whole doubled cycles of each kind at {line}")
         for code in range(16):
             print(f"code {code:2d}: ring {ring[code] / 1e9:.4f} GHz, doubled {doubled[code] / 1e9:.4f} GHz, duty {duty[code]:.2f} %")
         for name, value in figures.items():

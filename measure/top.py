@@ -17,13 +17,17 @@ STEADY_SPREAD = 0.10
 
 
 def start_time(time, supply, rising, vdd):
-    """First rising clk_out edge after which STEADY_CYCLES periods lie within 10% of their median."""
+    """First rising clk_out edge after which STEADY_CYCLES spans of two cycles lie within 10% of their median.
+
+    Two doubled cycles make one ring period, so the test follows the ring and not the
+    difference between the two kinds of doubled cycle.
+    """
     powered = next((moment for moment, value in zip(time, supply) if value >= 0.9 * vdd), None)
     if powered is None:
         raise wf.MeasureError("the supply never reaches 90%")
     edges = [moment for moment in rising if moment >= powered]
-    for index in range(len(edges) - STEADY_CYCLES):
-        periods = [later - earlier for earlier, later in zip(edges[index:index + STEADY_CYCLES + 1], edges[index + 1:])]
+    for index in range(len(edges) - STEADY_CYCLES - 2):
+        periods = [edges[index + offset + 2] - edges[index + offset] for offset in range(STEADY_CYCLES)]
         middle = statistics.median(periods)
         if all(abs(period - middle) <= STEADY_SPREAD * middle for period in periods):
             return edges[index] - powered, edges[index]
@@ -49,14 +53,16 @@ def measure(columns, vdd):
 
     controls = {name: wf.column(columns, f"v({name})") for name in CODE_PINS + ["dbl"]}
     duty = {}
+    broken = []
     for window_start, window_end, bits in wf.windows(time, controls, vdd / 2):
         if window_start < finished[0] or window_end - window_start < SHORTEST_WINDOW or not bits["dbl"]:
             continue
         code = wf.code_of(bits, CODE_PINS)
         if code in duty:
             raise wf.MeasureError(f"doubled code {code} appears twice after the search")
-        cycle_list = wf.cycles(rising, falling, window_start + SETTLE, window_end)
-        duty[code] = wf.worst_duty(wf.duty_by_kind(cycle_list))
+        duty[code], note = wf.window_duty(time, clock, vdd / 2, rising, falling, window_start + SETTLE, window_end)
+        if note:
+            broken.append(f"doubled code {code}: {note}")
     missing = [code for code in range(16) if code not in duty]
     if missing:
         raise wf.MeasureError(f"no doubled window after the search for codes {missing}")
@@ -71,14 +77,16 @@ def measure(columns, vdd):
         "trim_code": trim_code,
         "trim_cycles": search_cycles,
         "min_pulse_ps": min(widths) * 1e12,
-    }, duty
+    }, duty, broken
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        figures, duty = measure(wf.read_wrdata(os.path.join(folder, "top.dat")), vdd)
+        figures, duty, broken = measure(wf.read_wrdata(os.path.join(folder, "top.dat")), vdd)
+        for line in broken:
+            print(f"no whole doubled cycles of each kind at {line}")
         for code in range(16):
             print(f"code {code:2d}: duty {duty[code]:.2f} %")
         for name, value in figures.items():

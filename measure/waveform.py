@@ -130,6 +130,17 @@ def duty_by_kind(cycle_list, minimum=2):
     return tuple(100.0 * sum(high for _, high in kind) / sum(period for period, _ in kind) for kind in kinds)
 
 
+def window_duty(time, values, level, rising, falling, start, end, minimum=2):
+    """Worst duty of the two kinds of doubled cycle in one window, and a note when the window has no
+    whole cycles of each kind. Such an output is a result, not a failed measurement: its duty is then
+    the share of the window for which it is above level."""
+    try:
+        return worst_duty(duty_by_kind(cycles(rising, falling, start, end), minimum)), None
+    except MeasureError as error:
+        high = [1.0 if value > level else 0.0 for value in values]
+        return 100.0 * average(time, high, start, end), str(error)
+
+
 def worst_duty(duties, target=50.0):
     """The duty farthest from target, with its sign; the first such value on a tie."""
     duties = list(duties)

@@ -61,13 +61,36 @@ def sweep_columns(duty_of=lambda mode, code: (49.0, 51.0), skip=None, frequency_
 def test_sweep_known_answer():
     def duty(mode, code):
         return (45.5, 51.0) if (mode, code) == (1, 6) else (49.0, 51.0)
-    figures, ring, doubled, _ = sweep.measure(sweep_columns(duty), VDD)
+    figures, ring, doubled, _, broken = sweep.measure(sweep_columns(duty), VDD)
+    assert broken == []
     assert figures["f_dbl_max"] == pytest.approx(4.0, rel=2e-3)
     assert figures["ring_ratio"] == pytest.approx(1 + 0.08 * 15, rel=2e-3)
     assert figures["ring_reversals"] == 0
     assert figures["dbl_reversals"] == 0
     assert figures["duty_untrim_worst"] == pytest.approx(45.5, abs=0.1)
     assert figures["power_mw"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_sweep_dead_doubled_window_counts_as_a_reversal():
+    columns = sweep_columns()
+    time = columns["time"]
+    start, end = 16 * DWELL, 17 * DWELL
+    columns["v(clk_out)"] = [VDD if start <= moment < end else value for moment, value in zip(time, columns["v(clk_out)"])]
+    figures, _, doubled, duty, broken = sweep.measure(columns, VDD)
+    assert doubled[0] < 1e8
+    assert figures["dbl_reversals"] == 1
+    assert duty[0] == pytest.approx(100.0, abs=0.2)
+    assert figures["duty_untrim_worst"] == pytest.approx(100.0, abs=0.2)
+    assert figures["f_dbl_max"] == pytest.approx(2 * ring_frequency(1) / 1e9, rel=2e-3)
+    assert len(broken) == 1 and broken[0].startswith("doubled code 0")
+
+
+def test_sweep_dead_ring_window_fails():
+    columns = sweep_columns()
+    time = columns["time"]
+    columns["v(clk_out)"] = [0.0 if 3 * DWELL <= moment < 4 * DWELL else value for moment, value in zip(time, columns["v(clk_out)"])]
+    with pytest.raises(wf.MeasureError):
+        sweep.measure(columns, VDD)
 
 
 def test_sweep_missing_window_fails():
@@ -111,12 +134,31 @@ def top_columns(duty_high_code=None):
 
 
 def test_top_known_answer():
-    figures, duty = top.measure(top_columns(duty_high_code=11), VDD)
+    figures, duty, broken = top.measure(top_columns(duty_high_code=11), VDD)
+    assert broken == []
     assert figures["duty_worst"] == pytest.approx(53.2, abs=0.1)
     assert figures["trim_code"] == 5
     assert figures["trim_cycles"] == 3
     assert figures["start_ns"] == pytest.approx(3.2 - 0.9, abs=0.05)
     assert figures["min_pulse_ps"] == pytest.approx(0.495 * 250, abs=0.5)
+
+
+def test_top_dead_doubled_window_reads_its_share_high():
+    columns = top_columns()
+    time = columns["time"]
+    start = 60e-9 + 3 * DWELL
+    columns["v(clk_out)"] = [0.0 if start <= moment < start + DWELL else value for moment, value in zip(time, columns["v(clk_out)"])]
+    figures, duty, broken = top.measure(columns, VDD)
+    assert duty[3] == pytest.approx(0.0, abs=0.2)
+    assert figures["duty_worst"] == pytest.approx(0.0, abs=0.2)
+    assert len(broken) == 1 and broken[0].startswith("doubled code 3")
+
+
+def test_window_duty_of_a_stuck_output():
+    time = [0.0, 1e-9, 2e-9, 3e-9, 4e-9]
+    duty, note = wf.window_duty(time, [1.2] * 5, 0.6, [], [], 0.0, 4e-9)
+    assert duty == pytest.approx(100.0)
+    assert note
 
 
 def test_top_without_done_fails():

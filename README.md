@@ -22,11 +22,32 @@ Every node of the three ring stages and the two tracking stages carries the same
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet). They were made by the first whole sign-off run (`signoff run signoff/lamina.toml` in `.ci/run` on a clean clone), with the sweep and top measurements run again on that run's simulation data after the fixes in `doc/failures/bench-sweep-dwell.md` and `doc/failures/top-reset-edge.md`. The whole run took 64 minutes on 8 cores.
+
+| Row | Limit | Typical | Other corners | Status |
+|---|---|---|---|---|
+| dbl_top_slow | at least 2.4 GHz at the slow corners | 3.83 GHz | 2.09 GHz (ss, -20 C), 2.24 GHz (ss, 85 C) | missed |
+| ring_range | at least 2.1 | 2.54 | 2.27, 2.37, 2.71 (ff) | met |
+| ring_monotonic | 0 reversals | 0 | 0 | met |
+| dbl_monotonic | 0 reversals | 1 | 1, 2, 0 (ff) | missed |
+| power | at most 2 mW, typical | 2.26 mW | | missed |
+| duty_trimmed | 47% to 53% | 88.0% | 83.9%, 0.0%, 100.0% | missed |
+| duty_untrimmed | printed | 84.7% | 82.3%, 87.5%, 86.9% | printed |
+| duty_mismatch | 46% to 54%, 8 samples | 0.0% to 100.0% | | missed |
+| detector_sign | 0 wrong decisions | 0 | 0, 0, 0 | met |
+| function_typical | 46% to 54% | 88.7% | | missed |
+| function | 46% to 54% | 88.7% | 0.0%, 0.0%, 84.3% | missed |
+| startup | at most 20 ns | 3.0 ns | 9.7 ns, 10.0 ns, 1.9 ns | met |
+| model_frequency, search_code, search_time | | | | not built |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_routed | | | | not built |
+
+The other corners are ss_1p08V_m20C, ss_1p08V_85C and ff_1p32V_m20C, in that order. A worst duty is the value farthest from 50%, with its sign, and 0% or 100% means that the output stopped toggling at some code.
+
+The macro works on codes 8 to 15: after the power-up search (9 reference cycles, trim code 4 at typical) the doubled duty is 49.4% to 49.7% there at typical, and 48.5% to 51.8% at the other corners with the best trim. It fails at the fastest codes, where the doubler's XNOR no longer drives the mux to the rails (`doc/failures/macro-fast-code-duty.md`), and it draws too much power in the core. `signoff/pending` lists every open row and part with its reason, and `make check` prints it.
 
 ## Tools
 
-The project needs these tools. They are on the machine image; `.ci/run` installs Debian's ngspice, xschem and Icarus where one is missing, and pytest from PyPI.
+The project needs the tools below. They are on the machine image, and `.ci/run` installs Debian's ngspice, xschem and Icarus where one is missing, and pytest from PyPI.
 
 | Tool | Use |
 |---|---|
