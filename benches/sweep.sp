@@ -50,6 +50,7 @@ cload clk_out 0 50f
 
 .control
 save v(clk_out) v(code0) v(code1) v(code2) v(code3) v(dbl) i(vmacro)
+* A 4 ps step stopped with 'timestep too small' at 50 ns at typical, so the step stays at 2 ps.
 tran 2p 163n
 set wr_singlescale
 set wr_vecnames

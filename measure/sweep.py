@@ -7,8 +7,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveform as wf
 
 CODE_PINS = ["code0", "code1", "code2", "code3"]
-# The 5 ns dwell leaves only three or four doubled cycles at code 15 at the slow corners, so a
-# kind may be averaged over one cycle here.
 SETTLE = 1.0e-9
 SHORTEST_WINDOW = 1.0e-9
 
@@ -45,6 +43,8 @@ def measure(columns, vdd):
             except wf.MeasureError as error:
                 raise wf.MeasureError(f"ring mode, code {code}: {error}") from None
             continue
+        # The 5 ns dwell leaves only three or four doubled cycles at code 15 at the slow corners, so a
+        # kind may be averaged over one cycle here.
         duty[code], note = wf.window_duty(time, clock, vdd / 2, rising, falling, start + SETTLE, end, minimum=1)
         if note:
             # A doubled output that loses pulses is a result too: its frequency is the count of

@@ -43,7 +43,7 @@ Every figure below comes from the schematic (no layout is drawn yet). They were 
 
 The other corners are ss_1p08V_m20C, ss_1p08V_85C and ff_1p32V_m20C, in that order. A worst duty is the value farthest from 50%, with its sign, and 0% or 100% means that the output stopped toggling at some code.
 
-The macro works on codes 8 to 15: after the power-up search (9 reference cycles, trim code 4 at typical) the doubled duty is 49.4% to 49.7% there at typical, and 48.5% to 51.8% at the other corners with the best trim. It fails at the fastest codes, where the doubler's XNOR no longer drives the mux to the rails (`doc/failures/macro-fast-code-duty.md`), and it draws too much power in the core. `signoff/pending` lists every open row and part with its reason, and `make check` prints it.
+On codes 8 to 15 the doubled duty after the power-up search (9 reference cycles, trim code 4 at typical) is 49.4% to 49.7% at typical. With the best trim the duty bench reads 48.5% to 54.6% on those codes at the other corners, the worst being code 13 at ss_1p08V_m20C. The macro fails at the fastest codes, where the doubler's XNOR no longer drives the mux to the rails (`doc/failures/macro-fast-code-duty.md`), and it draws too much power in the core. `signoff/pending` lists every open row and part with its reason, and `make check` prints it.
 
 ## Tools
 
