@@ -46,7 +46,7 @@ xthi th det_en vdd 0 sg13g2_inv_1
 
 * CORE
 vmeas vdd vcore 0
-xcore b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th ring_path dbl_clk trk_tap vcore 0 lamina_core
+xcore b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th ring_path dbl_clk retime_clk vcore 0 lamina_core
 
 * MACRO LOADS
 * mux in doubled mode, its output stage input, the retiming flop
@@ -57,10 +57,10 @@ cwp ring_path 0 2f
 cwb dbl_clk 0 2f
 cwm mux_out 0 1f
 xmo out_b mux_out vdd 0 sg13g2_inv_4
-xflop q qn trk_tap qn vdd vdd 0 sg13g2_dfrbp_1
+xflop q qn retime_clk qn vdd vdd 0 sg13g2_dfrbp_1
 
 .ic v(xcore.xring.n1)=0
-.save v(ring_path) v(dbl_clk) v(trk_tap) v(q) i(vmeas)
+.save v(ring_path) v(dbl_clk) v(retime_clk) v(q) i(vmeas)
 
 .control
 tran 1p $&tend
@@ -90,7 +90,7 @@ end
 * FLOP WINDOW
 * The flop's output must change while ring_path and dbl_clk are both high (tap_to_q_ps above
 * tap_to_dbl_ps), and the two must fall together at the next ring edge (fall_skew_ps near zero).
-meas tran tk when v(trk_tap)=$&vh rise=1 td=$&tfirst
+meas tran tk when v(retime_clk)=$&vh rise=1 td=$&tfirst
 meas tran ring_path_at_tap find v(ring_path) at=$&tk
 meas tran tdr when v(dbl_clk)=$&vh rise=1 td=$&tk
 meas tran tpf when v(ring_path)=$&vh fall=1 td=$&tk

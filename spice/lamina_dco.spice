@@ -1,3 +1,5 @@
+.include $ROOT/spice/lamina_output.spice
+
 .subckt lamina_dco code0 code1 code2 code3 dbl trim0 trim1 trim2 det_en clk_ref clk_out cmp vdd vss
 
 * CODE DRIVERS
@@ -17,24 +19,13 @@ xtrim2 t2 trim2 vdd vss sg13g2_buf_1
 * The half leg is on in normal operation and off while the detector runs the search.
 xhalf th det_en vdd vss sg13g2_inv_1
 
-* CORE
-xcore b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th ring_path dbl_clk trk_tap vdd vss lamina_core
-
-* SELECT RETIMING
-* trk_tap rises a quarter period after a falling ring edge, where both mux inputs are high
-* and share their next edge, so a change of dbl cuts no runt pulse.
-xdbl dbl_buf dbl vdd vss sg13g2_buf_1
-xretime sel sel_n trk_tap dbl_buf vdd vdd vss sg13g2_dfrbp_1
-
-* OUTPUT
-xmux ring_path dbl_clk sel mux_out vdd vss lamina_tgmux
-xout mux_out clk_out vdd vss lamina_outbuf
+* CORE AND OUTPUT
+xcore b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th ring_path dbl_clk retime_clk vdd vss lamina_core
+xoutput ring_path dbl_clk retime_clk dbl clk_out vdd vss lamina_output
 
 * DETECTOR
 xdet clk_out clk_ref det_en cmp vdd vss lamina_detector
 
 * WIRE LOADS
-cw_mux_out mux_out vss 1f
-cw_sel sel vss 1f
 cw_clk_out clk_out vss 3f
 .ends
