@@ -7,7 +7,7 @@ PYTHON := python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist rtl sim test check pending clean
+.PHONY: all netlist rtl sim test check pending crossings clean
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -28,6 +28,18 @@ build/lamina_trim: rtl/lamina_trim.sv
 sim: all
 	signoff sim $(CONFIG) top --corner $(CORNER)
 	signoff sim $(CONFIG) sweep --corner $(CORNER)
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+CROSSING_CORNERS := ss_1p08V_m20C ff_1p08V_85C ff_1p32V_m20C_wcs ss_1p08V_85C_bcs
+CROSSING_BENCHES := stage core doubler detect
+
+crossings: $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSING_CORNERS)))
+
+build/crossings/%.txt: all
+	@mkdir -p build/crossings
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $* -j 2 --out build/crossings/$* > $@.part 2>&1
+	mv $@.part $@
 
 # CI
 test:

@@ -1,14 +1,18 @@
-lamina core: ring frequency and doubled duty at one code and trim
-.include $ROOT/spice/lamina_core.spice
+lamina ring and tracking chain: ring frequency, tracking delay and ring-side power
+.include $ROOT/spice/lamina_ring.spice
+.include $ROOT/spice/lamina_track.spice
 
 .param code=8 trim=4 half=1
-.param tstop=11n tsettle=3n
+.param trim_first=trim trim_last=trim
+.param tsettle=3n tstop=11n
 .csparam vhalf={vdd/2}
 .csparam tset={tsettle}
 .csparam tend={tstop}
+.csparam tfirst={trim_first}
+.csparam tlast={trim_last}
 
 * CONTROL WORD
-* Static levels reach the core through the macro's own kit drivers.
+* Static levels reach the core through kit drivers, as in the macro.
 .param c0={code-2*floor(code/2)} c1={floor(code/2)-2*floor(code/4)}
 .param c2={floor(code/4)-2*floor(code/8)} c3={floor(code/8)}
 .param r0={trim-2*floor(trim/2)} r1={floor(trim/2)-2*floor(trim/4)} r2={floor(trim/4)}
@@ -44,80 +48,89 @@ xtb1 t1 trim1 vdd 0 sg13g2_buf_1
 xtb2 t2 trim2 vdd 0 sg13g2_buf_1
 xthi th det_en vdd 0 sg13g2_inv_1
 
-* CORE
+* RING AND TRACKING CHAIN
+* Both share one measured supply, which is the ring-side power.
 vmeas vdd vcore 0
-xcore b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th ring_path dbl_clk retime_clk vcore 0 lamina_core
+xring b0 b1 b2 b3 bb0 bb1 bb2 bb3 n3 ring_clk vcore 0 lamina_ring
+xtrack n3 b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th trk_tap vcore 0 lamina_track
 
-* MACRO LOADS
-* mux in doubled mode, its output stage input, the retiming flop
-* The flop toggles, so that its clock-to-output delay can be read against the window.
-vsel sel 0 {vdd}
-xmux ring_path dbl_clk sel mux_out vdd 0 lamina_tgmux
-cwp ring_path 0 2f
-cwb dbl_clk 0 2f
-cwm mux_out 0 1f
-xmo out_b mux_out vdd 0 sg13g2_inv_4
-xflop q qn retime_clk qn vdd vdd 0 sg13g2_dfrbp_1
+* DOUBLER INPUTS
+* Each tap drives one phase-splitter input and its wire.
+xsr sr ring_clk vdd 0 sg13g2_inv_2
+xst st trk_tap vdd 0 sg13g2_inv_2
+cwr ring_clk 0 2f
+cwt trk_tap 0 2f
+cwsr sr 0 1f
+cwst st 0 1f
 
-.ic v(xcore.xring.n1)=0
-.save v(ring_path) v(dbl_clk) v(retime_clk) v(q) i(vmeas)
+.ic v(xring.n1)=0
+.save v(ring_clk) v(trk_tap) v(b3) v(bb3) i(vmeas)
 
 .control
-tran 1p $&tend
 let vh=vhalf
-let t=tset
-let n=0
-let dr=0
-let df=0
-meas tran tfirst when v(ring_path)=$&vh rise=1 td=$&t
-meas tran tfourth when v(ring_path)=$&vh rise=4 td=$&t
-let period=(tfourth-tfirst)/3
-let t=tfirst
-while n < 3
-  meas tran trr when v(ring_path)=$&vh rise=1 td=$&t
-  let tlead=trr-period/8
-  meas tran ta when v(dbl_clk)=$&vh fall=1 td=$&tlead
-  meas tran tb when v(dbl_clk)=$&vh rise=1 td=$&ta
-  meas tran tc when v(dbl_clk)=$&vh fall=1 td=$&tb
-  meas tran td when v(dbl_clk)=$&vh rise=1 td=$&tc
-  meas tran te when v(dbl_clk)=$&vh fall=1 td=$&td
-  let dr=dr+(tb-ta)/(tc-ta)
-  let df=df+(td-tc)/(te-tc)
-  let t=td
-  let n=n+1
-end
+let tr=tfirst
+while tr <= tlast
+  alterparam trim=$&tr
+  reset
+  tran 1p $&tend
+  let t=tset
+  meas tran tstart when v(ring_clk)=$&vh fall=1 td=$&t
+  meas tran tstop when v(ring_clk)=$&vh fall=4 td=$&t
+  let period=(tstop-tstart)/3
 
-* FLOP WINDOW
-* The flop's output must change while ring_path and dbl_clk are both high (tap_to_q_ps above
-* tap_to_dbl_ps), and the two must fall together at the next ring edge (fall_skew_ps near zero).
-meas tran tk when v(retime_clk)=$&vh rise=1 td=$&tfirst
-meas tran ring_path_at_tap find v(ring_path) at=$&tk
-meas tran tdr when v(dbl_clk)=$&vh rise=1 td=$&tk
-meas tran tpf when v(ring_path)=$&vh fall=1 td=$&tk
-meas tran tdf when v(dbl_clk)=$&vh fall=1 td=$&tdr
-meas tran tq when v(q)=$&vh cross=1 td=$&tk
-let tap_to_dbl_ps=1e12*(tdr-tk)
-let fall_skew_ps=1e12*(tdf-tpf)
-let tap_to_q_ps=1e12*(tq-tk)
-meas tran iavg avg i(vmeas) from=$&tfirst to=$&tfourth
-meas tran dbl_min min v(dbl_clk) from=$&tfirst to=$&tfourth
-meas tran dbl_max max v(dbl_clk) from=$&tfirst to=$&tfourth
-let f_ring_ghz=3e-9/(tfourth-tfirst)
-let duty_rise_pct=100*dr/n
-let duty_fall_pct=100*df/n
-let duty_worst_pct=duty_rise_pct
-if abs(duty_fall_pct-50) > abs(duty_rise_pct-50)
-  let duty_worst_pct=duty_fall_pct
+  * TRACKING DELAY PER KIND
+  * A rising ring edge at n3 is a falling edge of ring_clk and, t_d later, of trk_tap.
+  let n=0
+  let sr=0
+  let sf=0
+  let t=tstart-1p
+  while n < 3
+    meas tran ta when v(ring_clk)=$&vh fall=1 td=$&t
+    meas tran tb when v(trk_tap)=$&vh fall=1 td=$&ta
+    meas tran tc when v(ring_clk)=$&vh rise=1 td=$&ta
+    meas tran td when v(trk_tap)=$&vh rise=1 td=$&tc
+    let sr=sr+tb-ta
+    let sf=sf+td-tc
+    let t=tc
+    let n=n+1
+  end
+  meas tran iavg avg i(vmeas) from=$&tstart to=$&tstop
+
+  * CODE LINES
+  * The bank couples every node to its code line, so b3 and bb3 must hold while the ring runs.
+  meas tran b3lo min v(b3) from=$&tstart to=$&tstop
+  meas tran b3hi max v(b3) from=$&tstart to=$&tstop
+  meas tran bb3lo min v(bb3) from=$&tstart to=$&tstop
+  meas tran bb3hi max v(bb3) from=$&tstart to=$&tstop
+  let bounce=b3hi-b3lo
+  if bb3hi-bb3lo > bounce
+    let bounce=bb3hi-bb3lo
+  end
+
+  let f_ring_ghz=1e-9/period
+  let td_rise_ps=1e12*sr/3
+  let td_fall_ps=1e12*sf/3
+  let ratio_rise=4*sr/3/period
+  let ratio_fall=4*sf/3/period
+  let duty_rise_pct=50*ratio_rise
+  let duty_fall_pct=50*ratio_fall
+  let power_mw=1e3*iavg*vhalf*2
+  if tfirst = tlast
+    echo "f_ring_ghz = $&f_ring_ghz"
+    echo "td_rise_ps = $&td_rise_ps"
+    echo "td_fall_ps = $&td_fall_ps"
+    echo "ratio_rise = $&ratio_rise"
+    echo "ratio_fall = $&ratio_fall"
+    echo "duty_rise_pct = $&duty_rise_pct"
+    echo "duty_fall_pct = $&duty_fall_pct"
+    echo "power_mw = $&power_mw"
+    echo "code_line_bounce_v = $&bounce"
+  else
+    echo "trim$&tr f_ring_ghz = $&f_ring_ghz"
+    echo "trim$&tr duty_rise_pct = $&duty_rise_pct"
+    echo "trim$&tr duty_fall_pct = $&duty_fall_pct"
+  end
+  let tr=tr+1
 end
-let power_core_uw=1e6*iavg*vhalf*2
-echo "f_ring_ghz = $&f_ring_ghz"
-echo "duty_rise_pct = $&duty_rise_pct"
-echo "duty_fall_pct = $&duty_fall_pct"
-echo "duty_worst_pct = $&duty_worst_pct"
-echo "power_core_uw = $&power_core_uw"
-echo "dbl_swing_v = $&dbl_min $&dbl_max"
-echo "tap_to_dbl_ps = $&tap_to_dbl_ps"
-echo "fall_skew_ps = $&fall_skew_ps"
-echo "tap_to_q_ps = $&tap_to_q_ps"
 .endc
 .end

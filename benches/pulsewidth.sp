@@ -1,109 +1,148 @@
-pulsewidth
-* Both selections run at once in two equal copies of the output path: copy 0 passes a
-* (sel low), copy 1 passes b (sel high). The unselected input toggles at half the rate.
-* Each mux input is driven by a kit inv_2, which stands in for the XOR and the ring-path
-* XNOR. The default frequency is the top-code doubled one for the corner's supply.
+lamina select change: narrowest clk_out pulse while dbl toggles at six ring phases
+.include $ROOT/spice/lamina_doubler.spice
+.include $ROOT/spice/lamina_output.spice
 
-.param freq = {vdd < 1.14 ? 2.7e9 : (vdd < 1.26 ? 4.5e9 : 7.0e9)}
-.param period = {1/freq}
-.param edge = {period/10}
-.param tstop = {10*period + 0.3n}
+* RING FREQUENCY
+.param code = 0
+.param ring_code = {code}
+.param fring = {vdd < 1.14 ? (ring_code < 4 ? 1.35e9 : 0.75e9) : (vdd < 1.26 ? (ring_code < 4 ? 2.12e9 : 1.15e9) : (ring_code < 4 ? 3.12e9 : 1.7e9))}
+.param period = {1/fring}
+.param edge = {period/6}
+.param dedge = 30p
+.csparam vhalf = {vdd/2}
+.csparam tring = {period}
+.csparam tsettle = {4*period}
+.csparam tend = {28*period}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
-vbuf0 vbuf0 0 {vdd}
-vbuf1 vbuf1 0 {vdd}
+vdbl vdbl 0 {vdd}
 
-* PULSE TRAINS
-vfast fast_src 0 pulse(0 {vdd} {period/4} {edge} {edge} {period/2-edge} {period})
-vslow slow_src 0 pulse(0 {vdd} {period/4} {edge} {edge} {period-edge} {2*period})
-vsel0 sel0_src 0 0
-vsel1 sel1_src 0 {vdd}
+* RING AND TRACKING NODES
+vring ring_src 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
+vtrk trk_src 0 pulse(0 {vdd} {3*period/4} {edge} {edge} {period/2-edge} {period})
+rring ring_src n3 200
+rtrk trk_src trk_clk 200
+xtapr ring_clk n3 vdd 0 sg13g2_inv_1
+xtapt trk_tap trk_clk vdd 0 sg13g2_inv_1
+cwr ring_clk 0 4f
+cwt trk_tap 0 4f
 
-* COPY 0
-rfast0 fast_src fast_in0 500
-rslow0 slow_src slow_in0 500
-xfast_inv0 fast_b0 fast_in0 vdd 0 sg13g2_inv_2
-xslow_inv0 slow_b0 slow_in0 vdd 0 sg13g2_inv_2
-xfast_gate0 a0 fast_b0 vdd 0 sg13g2_inv_2
-xslow_gate0 b0 slow_b0 vdd 0 sg13g2_inv_2
-rsel0 sel0_src sel0 1k
-xmux0 a0 b0 sel0 y0 vdd 0 lamina_tgmux
-xbuf0 y0 clk0 vbuf0 0 lamina_outbuf
-cload0 clk0 0 50f
-cwire_clk0 clk0 0 8f
-xdet_a0 clk_b0 clk0 vdd 0 sg13g2_inv_2
-xdet_b0 clk_t0 clk_b0 vdd 0 sg13g2_inv_2
+* BAND SELECT
+* dbl changes every four ring periods, each time a sixth of a period later in the ring's phase.
+vdblsel dbl_src 0 pwl(0 0
++ {4*period} 0 {4*period+dedge} {vdd}
++ {(8+1/6)*period} {vdd} {(8+1/6)*period+dedge} 0
++ {(12+2/6)*period} 0 {(12+2/6)*period+dedge} {vdd}
++ {(16+3/6)*period} {vdd} {(16+3/6)*period+dedge} 0
++ {(20+4/6)*period} 0 {(20+4/6)*period+dedge} {vdd}
++ {(24+5/6)*period} {vdd} {(24+5/6)*period+dedge} 0)
+rdbl dbl_src dbl 1k
 
-* COPY 1
-rfast1 fast_src fast_in1 500
-rslow1 slow_src slow_in1 500
-xfast_inv1 fast_b1 fast_in1 vdd 0 sg13g2_inv_2
-xslow_inv1 slow_b1 slow_in1 vdd 0 sg13g2_inv_2
-xfast_gate1 b1 fast_b1 vdd 0 sg13g2_inv_2
-xslow_gate1 a1 slow_b1 vdd 0 sg13g2_inv_2
-rsel1 sel1_src sel1 1k
-xmux1 a1 b1 sel1 y1 vdd 0 lamina_tgmux
-xbuf1 y1 clk1 vbuf1 0 lamina_outbuf
-cload1 clk1 0 50f
-cwire_clk1 clk1 0 8f
-xdet_a1 clk_b1 clk1 vdd 0 sg13g2_inv_2
-xdet_b1 clk_t1 clk_b1 vdd 0 sg13g2_inv_2
+* DOUBLED PATH
+xdoubler ring_clk trk_tap ring_path dbl_clk retime_clk vdbl 0 lamina_doubler
+xoutput ring_path dbl_clk retime_clk dbl clk_out vdbl 0 lamina_output
+cload clk_out 0 50f
+cwire clk_out 0 3f
 
-* ESTIMATED WIRE LOADS
-cwire_a0 a0 0 2f
-cwire_b0 b0 0 2f
-cwire_y0 y0 0 1f
-cwire_a1 a1 0 2f
-cwire_b1 b1 0 2f
-cwire_y1 y1 0 1f
+.ic v(xoutput.sel)=0
+.save v(clk_out) v(retime_clk) v(xoutput.xmux.selt) v(xoutput.xmux.selb)
 
-.save v(a0) v(b1) v(clk0) v(clk1) i(vbuf1)
-.tran {period/200} {tstop}
-
-* HIGH TIME
-* The buffer inverts, so the low pulse that starts at the k-th fall of the mux input
-* leaves as the high pulse that starts at the k-th rise of clk_out.
-.meas tran in0_5 trig v(a0) val={vdd/2} fall=5 targ v(a0) val={vdd/2} rise=6
-.meas tran in0_6 trig v(a0) val={vdd/2} fall=6 targ v(a0) val={vdd/2} rise=7
-.meas tran in0_7 trig v(a0) val={vdd/2} fall=7 targ v(a0) val={vdd/2} rise=8
-.meas tran in0_8 trig v(a0) val={vdd/2} fall=8 targ v(a0) val={vdd/2} rise=9
-.meas tran out0_5 trig v(clk0) val={vdd/2} rise=5 targ v(clk0) val={vdd/2} fall=6
-.meas tran out0_6 trig v(clk0) val={vdd/2} rise=6 targ v(clk0) val={vdd/2} fall=7
-.meas tran out0_7 trig v(clk0) val={vdd/2} rise=7 targ v(clk0) val={vdd/2} fall=8
-.meas tran out0_8 trig v(clk0) val={vdd/2} rise=8 targ v(clk0) val={vdd/2} fall=9
-.meas tran in1_5 trig v(b1) val={vdd/2} fall=5 targ v(b1) val={vdd/2} rise=6
-.meas tran in1_6 trig v(b1) val={vdd/2} fall=6 targ v(b1) val={vdd/2} rise=7
-.meas tran in1_7 trig v(b1) val={vdd/2} fall=7 targ v(b1) val={vdd/2} rise=8
-.meas tran in1_8 trig v(b1) val={vdd/2} fall=8 targ v(b1) val={vdd/2} rise=9
-.meas tran out1_5 trig v(clk1) val={vdd/2} rise=5 targ v(clk1) val={vdd/2} fall=6
-.meas tran out1_6 trig v(clk1) val={vdd/2} rise=6 targ v(clk1) val={vdd/2} fall=7
-.meas tran out1_7 trig v(clk1) val={vdd/2} rise=7 targ v(clk1) val={vdd/2} fall=8
-.meas tran out1_8 trig v(clk1) val={vdd/2} rise=8 targ v(clk1) val={vdd/2} fall=9
-.meas tran pw_error_sel0_ps param='1e12*(out0_5+out0_6+out0_7+out0_8-in0_5-in0_6-in0_7-in0_8)/4'
-.meas tran pw_error_sel1_ps param='1e12*(out1_5+out1_6+out1_7+out1_8-in1_5-in1_6-in1_7-in1_8)/4'
-.meas tran pw_error_ps param='abs(pw_error_sel0_ps) > abs(pw_error_sel1_ps) ? pw_error_sel0_ps : pw_error_sel1_ps'
-.meas tran in_duty_pct param='100*(1 - (in1_5+in1_6+in1_7+in1_8)/4*freq)'
-
-* EDGES AND SWING
-* Each edge is taken twice, from half a period apart. An edge in progress at the first start
-* gives a negative reading, so the other one is used.
-.meas tran rise_early trig v(clk1) val={0.2*vdd} rise=1 td={6*period} targ v(clk1) val={0.8*vdd} rise=1 td={6*period}
-.meas tran rise_late trig v(clk1) val={0.2*vdd} rise=1 td={6.5*period} targ v(clk1) val={0.8*vdd} rise=1 td={6.5*period}
-.meas tran fall_early trig v(clk1) val={0.8*vdd} fall=1 td={6*period} targ v(clk1) val={0.2*vdd} fall=1 td={6*period}
-.meas tran fall_late trig v(clk1) val={0.8*vdd} fall=1 td={6.5*period} targ v(clk1) val={0.2*vdd} fall=1 td={6.5*period}
-.meas tran rise20_80 param='rise_early > 0 && rise_early < period/2 ? rise_early : rise_late'
-.meas tran fall80_20 param='fall_early > 0 && fall_early < period/2 ? fall_early : fall_late'
-.meas tran clk_out_rise_ps param='1e12*rise20_80'
-.meas tran clk_out_fall_ps param='1e12*fall80_20'
-.meas tran clk_out_edge_pct param='100*max(rise20_80, fall80_20)*freq'
-.meas tran clk_high max v(clk1) from={5*period} to={9*period}
-.meas tran clk_low min v(clk1) from={5*period} to={9*period}
-.meas tran clk_out_swing_pct param='100*(clk_high - clk_low)/vdd'
-
-* BUFFER CURRENT
-.meas tran i_buf avg i(vbuf1) from={5*period} to={9*period}
-.meas tran i_buf_ua param='-1e6*i_buf'
-.meas tran freq_ghz param='freq*1e-9'
-
+.control
+tran 0.5p $&tend
+let vh = vhalf
+let tper = tring
+let t = tsettle
+let tstop = tend-tper/2
+let high_min = tper
+let low_min = tper
+let high_at = 0
+let low_at = 0
+let k = 0
+let changes = 0
+meas tran tprev when v(clk_out)=$&vh cross=1 td=$&t
+while k < 120
+  let tnext_at = tprev+1e-12
+  meas tran tnext when v(clk_out)=$&vh cross=1 td=$&tnext_at
+  if tnext <= tprev
+    break
+  end
+  if tnext > tstop
+    break
+  end
+  let tmid = (tprev+tnext)/2
+  meas tran level find v(clk_out) at=$&tmid
+  let width = tnext-tprev
+  if level > vh
+    if width < high_min
+      let high_min = width
+      let high_at = tprev
+    end
+  else
+    if width < low_min
+      let low_min = width
+      let low_at = tprev
+    end
+  end
+  let tprev = tnext
+  let k = k+1
+end
+* SELECT TIMING
+* Both mux inputs are equal from a rising edge of the retime clock for half a ring period,
+* and each change of the mux's select lines must fall inside such a window.
+let i = 0
+let tsel = tsettle
+let late_min = tper
+let early_min = tper
+while i < 6
+  meas tran tselt when v(xoutput.xmux.selt)=$&vh cross=1 td=$&tsel
+  if tselt <= tsel
+    break
+  end
+  let tback = tselt-tper
+  meas tran tclock when v(retime_clk)=$&vh rise=1 td=$&tback
+  let tlook = tclock-1e-12
+  meas tran tselb when v(xoutput.xmux.selb)=$&vh cross=1 td=$&tlook
+  let tfirst = tselb
+  let tlast = tselt
+  if tselb > tselt
+    let tfirst = tselt
+    let tlast = tselb
+  end
+  let late = tclock+tper/2-tlast
+  let early = tfirst-tclock
+  if late < late_min
+    let late_min = late
+  end
+  if early < early_min
+    let early_min = early
+  end
+  let changes = changes+1
+  let tsel = tselt+1e-12
+  let i = i+1
+end
+let window_late_ps = 1e12*late_min
+let window_early_ps = 1e12*early_min
+echo "window_early_ps = $&window_early_ps"
+echo "window_late_ps = $&window_late_ps"
+let min_high_ps = 1e12*high_min
+let min_low_ps = 1e12*low_min
+let min_pulse_ps = min_high_ps
+if min_low_ps < min_high_ps
+  let min_pulse_ps = min_low_ps
+end
+let half_fast_period_ps = 1e12*tper/4
+let pulse_ratio = min_pulse_ps/half_fast_period_ps
+echo "min_high_ps = $&min_high_ps"
+echo "min_low_ps = $&min_low_ps"
+echo "min_pulse_ps = $&min_pulse_ps"
+let min_high_at_ns = 1e9*high_at
+let min_low_at_ns = 1e9*low_at
+echo "min_high_at_ns = $&min_high_at_ns"
+echo "min_low_at_ns = $&min_low_at_ns"
+echo "half_fast_period_ps = $&half_fast_period_ps"
+echo "pulse_ratio = $&pulse_ratio"
+echo "sel_changes = $&changes"
+echo "edges_read = $&k"
+.endc
 .end

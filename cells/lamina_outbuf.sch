@@ -6,7 +6,7 @@ S {}
 E {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP1
 l=0.13u
-w=1.35u
+w=1.2u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -16,10 +16,11 @@ C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=n1}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=vdd}
+T {small first stage, light load on the mux output} 50 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN1
 l=0.13u
 w=0.8u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -28,13 +29,9 @@ C {lab_pin.sym} 20 70 0 0 {name=l5 lab=n1}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 20 130 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l8 lab=vss}
-T {P/N below 2 speeds the fall of n1
-against the slow rise that the TG hands
-on; this ratio nulls the pulse-width
-error, at about 0.7 ps per 10 nm of P} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MP2
 l=0.13u
-w=4.4u
+w=3u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -44,10 +41,11 @@ C {lab_pin.sym} 420 -130 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 380 -100 0 0 {name=l10 lab=n1}
 C {lab_pin.sym} 420 -70 0 0 {name=l11 lab=n2}
 C {lab_pin.sym} 420 -100 0 0 {name=l12 lab=vdd}
+T {P near twice N for a clean rise into the last stage} 450 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MN2
 l=0.13u
-w=2.2u
-ng=2
+w=1.6u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -56,12 +54,10 @@ C {lab_pin.sym} 420 70 0 0 {name=l13 lab=n2}
 C {lab_pin.sym} 380 100 0 0 {name=l14 lab=n1}
 C {lab_pin.sym} 420 130 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 420 100 0 0 {name=l16 lab=vss}
-T {taper of about 2.7 to the last stage,
-P twice N for its mobility} 440 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MP3
 l=0.13u
-w=12u
-ng=8
+w=7.2u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -70,10 +66,11 @@ C {lab_pin.sym} 820 -130 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 780 -100 0 0 {name=l18 lab=n2}
 C {lab_pin.sym} 820 -70 0 0 {name=l19 lab=out}
 C {lab_pin.sym} 820 -100 0 0 {name=l20 lab=vdd}
+T {last stage for 50 fF, about 2.5 times the previous one} 850 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MN3
 l=0.13u
-w=6u
-ng=4
+w=4.8u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -82,10 +79,7 @@ C {lab_pin.sym} 820 70 0 0 {name=l21 lab=out}
 C {lab_pin.sym} 780 100 0 0 {name=l22 lab=n2}
 C {lab_pin.sym} 820 130 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 820 100 0 0 {name=l24 lab=vss}
-T {smallest stage that keeps the 20-80%
-edge into 64 fF near 25 ps at the fast
-corner (limit 28.6 ps at 7 GHz)} 840 -60 0 0 0.2 0.2 {}
-C {ipin.sym} -300 -200 0 0 {name=p1 lab=in}
-C {opin.sym} -300 -180 0 0 {name=p2 lab=out}
-C {iopin.sym} -300 -160 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -300 -140 0 0 {name=p4 lab=vss}
+C {ipin.sym} -400 -600 0 0 {name=p1 lab=in}
+C {opin.sym} -400 -580 0 0 {name=p2 lab=out}
+C {iopin.sym} -400 -560 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -400 -540 0 0 {name=p4 lab=vss}

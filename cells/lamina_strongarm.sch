@@ -41,8 +41,8 @@ C {lab_pin.sym} 180 300 0 0 {name=l9 lab=inn}
 C {lab_pin.sym} 220 270 0 0 {name=l10 lab=xn}
 C {lab_pin.sym} 220 300 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 220 330 0 0 {name=l12 lab=tail}
-T {input pair, W L = 8 um2 for 2 mV sigma
-of threshold difference} 250 290 0 0 0.2 0.2 {}
+T {input pair, W L = 8 um2, chosen for 2 mV sigma
+of threshold difference; it measures about 5 mV} 250 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 150 0 0 {name=MNP
 l=0.25u
 w=2u

@@ -10,8 +10,10 @@ E {}
 P 4 5 -60 -180 60 -180 60 180 -60 180 -60 -180 {}
 B 5 -82.5 -162.5 -77.5 -157.5 {name=in dir=in}
 T {in} -72 -166 0 0 0.15 0.15 {}
-B 5 77.5 -162.5 82.5 -157.5 {name=out dir=out}
-T {out} 72 -166 0 1 0.15 0.15 {}
+B 5 77.5 -162.5 82.5 -157.5 {name=mid dir=out}
+T {mid} 72 -166 0 1 0.15 0.15 {}
+B 5 77.5 -142.5 82.5 -137.5 {name=out dir=out}
+T {out} 72 -146 0 1 0.15 0.15 {}
 B 5 -82.5 -142.5 -77.5 -137.5 {name=b0 dir=in}
 T {b0} -72 -146 0 0 0.15 0.15 {}
 B 5 -82.5 -122.5 -77.5 -117.5 {name=b1 dir=in}

@@ -137,3 +137,78 @@ Second review
      - The 51% and 49% are defined at clk_out. The bench measures clk_out's duty, trims its source
        at each corner to reach the target there, and fails when clk_out is off by more than 0.1%.
      - detect: detector_sign at every corner
+
+Review after the first cut
+--------------------------
+
+The first whole macro ran at typical and lost pulses at codes 0 to 2. This review measured the
+kit's FO4 delay at each corner, probed two doubler forms built from kit cells and worked the
+revised plan through by hand. Its findings changed the core into the form described in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The top code's doubled half-period is about 1.5 FO4 at every corner (118 ps at typical
+       against an FO4 of 78 ps). The complex XNOR swung only from 0.15 V to 0.99 V at codes 0 to 5
+       and lost pulses at codes 0 to 2.
+     - high
+     - lamina_xor is a static XOR of two levels of NAND2, each NAND symmetric in its inputs, fed
+       by the phase splitters of lamina_split on ring_clk and on the tracking tap. lamina_xnor is
+       retired.
+     - benches/doubler.sp at codes 0 and 8 of each corner (swing and edge of every node after
+       the doubler); sweep: dbl_monotonic, f_dbl_max; duty; top
+   * - D2
+     - With the ring path following a, the mux inputs differ after the tracking edge, so a change
+       of dbl could cut pulses of 10 to 30 ps at ff code 0.
+     - medium
+     - The ring path is the same XOR with the tracking input held high, so both mux inputs are low
+       from the tracking edge to the next ring edge, and the select flop is clocked in that
+       window.
+     - top: min_pulse_ps at every corner and sample; benches/pulsewidth.sp
+   * - D3
+     - A 3-bit trim cannot reach +/-6% with steps of 2% on the real law of the trim devices.
+     - high
+     - Trim legs sit on the second tracking stage only, with a reach set from the measured
+       untrimmed spread plus 1% and a step of 1.5% or less where the duty crosses 50%.
+     - benches/core.sp trim law at code 8 per corner; duty: trim_best and the eight trim duties;
+       top: duty_mismatch
+   * - D4
+     - Series trim footers would have put 2.8 to 3.7 stage inputs on n3 and its dummies.
+     - high
+     - The tracking chain is a scaled copy of the ring. Its first stage repeats the ring stage's
+       inverter, so n3 carries exactly one ring stage input and n1 and n2 carry a ring stage with
+       its bank off as a dummy. No trim gate sits on a ring node.
+     - benches/stage.sp node loads (doc/stage-loads.md); sweep: f_dbl_max, power_mw
+   * - D5
+     - The first cut's power, recomputed at typical code 0 doubled, came to about 2.4 mW.
+     - high
+     - Ring side and doubled side are sized to their own budgets, and the ring nodes carry no leg
+       gate area.
+     - sweep: power_mw; benches/core.sp and benches/doubler.sp print each side's power
+   * - D6
+     - A constant offset of 10 ps trimmed out at code 8 returns as +1.9% at code 0.
+     - high
+     - The pulse-width distortion from the doubler to clk_out is cancelled by the P to N ratios of
+       the mux inverters and the taper, and the complement path of each splitter is sized so that
+       both kinds of cycle match.
+     - benches/doubler.sp offset per kind at codes 0 and 8 of each corner; duty: duty_trimmed
+   * - D7
+     - The duty stepped 1.6% from code 7 to code 8 at typical, up to 4.3% over the samples.
+     - high
+     - The tracking bank repeats the ring's unit at 0.75 of its width with the same length and
+       finger count per bit, and every code line carries local decoupling so that the lines do
+       not bounce at the carry.
+     - top: duty_step_7_8 per sample; benches/core.sp over eight samples
+   * - D8
+     - The detector's own offset was 3.4 to 3.9 mV, 0.3% to 0.57% of duty.
+     - medium
+     - The offset came from the pulse widths that inverters A and B pass (doc/failures/det-edge-offset.md).
+       Their P to N ratio was raised so that the widening cancels.
+     - detect: offset_mv and offset_pct at every corner

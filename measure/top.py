@@ -14,6 +14,7 @@ SETTLE = 1.5e-9
 SHORTEST_WINDOW = 1.0e-9
 STEADY_CYCLES = 8
 STEADY_SPREAD = 0.10
+CARRY_CODES = (7, 8)
 
 
 def start_time(time, supply, rising, vdd):
@@ -53,6 +54,7 @@ def measure(columns, vdd):
 
     controls = {name: wf.column(columns, f"v({name})") for name in CODE_PINS + ["dbl"]}
     duty = {}
+    mean = {}
     broken = []
     for window_start, window_end, bits in wf.windows(time, controls, vdd / 2):
         if window_start < finished[0] or window_end - window_start < SHORTEST_WINDOW or not bits["dbl"]:
@@ -63,6 +65,9 @@ def measure(columns, vdd):
         duty[code], note = wf.window_duty(time, clock, vdd / 2, rising, falling, window_start + SETTLE, window_end)
         if note:
             broken.append(f"doubled code {code}: {note}")
+        else:
+            kinds = wf.duty_by_kind(wf.cycles(rising, falling, window_start + SETTLE, window_end))
+            mean[code] = sum(kinds) / 2
     missing = [code for code in range(16) if code not in duty]
     if missing:
         raise wf.MeasureError(f"no doubled window after the search for codes {missing}")
@@ -71,13 +76,19 @@ def measure(columns, vdd):
     if not widths:
         raise wf.MeasureError("no clk_out pulse after start-up")
 
-    return {
+    figures = {
         "duty_worst": wf.worst_duty(duty.values()),
         "start_ns": start * 1e9,
         "trim_code": trim_code,
         "trim_cycles": search_cycles,
         "min_pulse_ps": min(widths) * 1e12,
-    }, duty, broken
+    }
+    # The top bank bit's step moves both kinds of cycle alike, so it is read on their mean.
+    if CARRY_CODES[0] in mean and CARRY_CODES[1] in mean:
+        figures["duty_step_7_8"] = mean[CARRY_CODES[1]] - mean[CARRY_CODES[0]]
+    else:
+        broken.append("codes 7 and 8: no duty step, since one of them has no whole cycles of each kind")
+    return figures, duty, broken
 
 
 def main():

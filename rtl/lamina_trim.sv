@@ -3,6 +3,8 @@
 
 module lamina_trim #(
     parameter int SETTLE_CYCLES = 2,  // filter start-up after det_en rises
+    // One cycle per trial would leave the filters only the half cycle from a
+    // trim change on the falling edge to the next decision, which is too short.
     parameter int TRIAL_CYCLES  = 2   // one trim change to its settled decision
 ) (
     input  logic       clk_ref,

@@ -5,9 +5,8 @@ x1 n3 n1 b0 b1 b2 b3 bb0 bb1 bb2 bb3 vdd vss lamina_vdi
 x2 n1 n2 b0 b1 b2 b3 bb0 bb1 bb2 bb3 vdd vss lamina_vdi
 x3 n2 n3 b0 b1 b2 b3 bb0 bb1 bb2 bb3 vdd vss lamina_vdi
 
-* DUMMY STAGE INPUTS
-* n3 also drives the first tracking stage, so n1 and n2 each carry one more stage input.
-* The dummies keep their banks off to save power, since only their input load matters.
+* TRACKING INPUT DUMMIES
+* A ring stage with its bank off has the first tracking stage's input.
 xdum1 n1 dum1 vss vss vss vss vdd vdd vdd vdd vdd vss lamina_vdi
 xdum2 n2 dum2 vss vss vss vss vdd vdd vdd vdd vdd vss lamina_vdi
 

@@ -107,7 +107,7 @@ def test_sweep_missing_current_fails():
 
 # TOP
 
-def top_columns(duty_high_code=None):
+def top_columns(duty_high_code=None, duties=None):
     """Start-up at 3 ns, search until 60 ns at code 8, then 16 doubled codes."""
     schedule = [(0.0, {"code0": 0, "code1": 0, "code2": 0, "code3": 1, "dbl": 1, "done": 0, "rst_n": 0})]
     schedule.append((10e-9, dict(schedule[0][1], rst_n=1)))
@@ -118,6 +118,7 @@ def top_columns(duty_high_code=None):
         bits = {f"code{bit}": (code >> bit) & 1 for bit in range(4)}
         schedule.append((start, dict(bits, dbl=1, done=1, rst_n=1)))
         duty = (48.0, 53.2) if code == duty_high_code else (49.5, 50.5)
+        duty = (duties or {}).get(code, duty)
         edges += window_edges(start, 1, code, *duty)
         start += DWELL
     time, clock = square(edges, start - STEP, VDD, step=STEP)
@@ -143,6 +144,13 @@ def test_top_known_answer():
     assert figures["min_pulse_ps"] == pytest.approx(0.495 * 250, abs=0.5)
 
 
+@pytest.mark.parametrize("seven, eight, step", [((49.5, 50.5), (50.2, 51.2), 0.7), ((50.2, 51.2), (49.5, 50.5), -0.7)])
+def test_top_duty_step_at_the_top_bank_bit(seven, eight, step):
+    figures, _, broken = top.measure(top_columns(duties={7: seven, 8: eight}), VDD)
+    assert broken == []
+    assert figures["duty_step_7_8"] == pytest.approx(step, abs=0.05)
+
+
 def test_top_dead_doubled_window_reads_its_share_high():
     columns = top_columns()
     time = columns["time"]
@@ -152,6 +160,17 @@ def test_top_dead_doubled_window_reads_its_share_high():
     assert duty[3] == pytest.approx(0.0, abs=0.2)
     assert figures["duty_worst"] == pytest.approx(0.0, abs=0.2)
     assert len(broken) == 1 and broken[0].startswith("doubled code 3")
+    assert "duty_step_7_8" in figures
+
+
+def test_top_dead_code_eight_has_no_step():
+    columns = top_columns()
+    time = columns["time"]
+    start = 60e-9 + 8 * DWELL
+    columns["v(clk_out)"] = [0.0 if start <= moment < start + DWELL else value for moment, value in zip(time, columns["v(clk_out)"])]
+    figures, _, broken = top.measure(columns, VDD)
+    assert "duty_step_7_8" not in figures
+    assert any(line.startswith("codes 7 and 8") for line in broken)
 
 
 def test_window_duty_of_a_stuck_output():

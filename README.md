@@ -1,24 +1,25 @@
 # lamina-clock
 
-lamina-clock is a hard macro for an all-digital PLL on IHP SG13G2: a 5-bit digitally controlled ring oscillator with a tracking combinational frequency doubler and a power-up duty trim. It is built from 1.2 V sg13_lv MOS and is specified from 1.08 V to 1.32 V and from -20 C to 85 C. The 5-bit word is a 4-bit ring code and a mode bit. In ring mode the output is a three-stage ring oscillator. In doubled mode an XNOR of the ring clock and a copy delayed by two scaled ring stages gives twice the ring frequency, and a power-up successive-approximation search trims the delay so that the doubled output's duty is 50%.
+lamina-clock is a hard macro for an all-digital PLL on IHP SG13G2: a 5-bit digitally controlled ring oscillator with a tracking combinational frequency doubler and a power-up duty trim. It is built from 1.2 V sg13_lv MOS and is specified from 1.08 V to 1.32 V and from -20 C to 85 C. The 5-bit word is a 4-bit ring code and a mode bit. In ring mode the output is a three-stage ring oscillator. In doubled mode a static XOR of the ring clock and a copy delayed by two scaled ring stages gives twice the ring frequency, and a power-up successive-approximation search trims the delay so that the doubled output's duty is 50%.
 
 ## Block diagram
 
 ```
  code[3:0] -> code drivers -> b[3:0], bb[3:0] ----+--------------------------------+
                                                   |                                |
-          +-> VDI -> VDI -> VDI -+  n3 ---------> VDI_TRACK -> VDI_TRACK -> trk_clk
-          +----------------------+  (same bank)   (same bank, trim[2:0], half leg)
-   tap(n3) = ring_clk ---------------+                                 tap(trk_clk) = trk_tap
-   XNOR(ring_clk, 1) = ring_path ----|-> TG mux a                      |
-   XNOR(ring_clk, trk_tap) = dbl_clk +-> TG mux b                      |
-   dbl -> retiming flop clocked by trk_tap -> mux select <-------------+
-   TG mux -> tapered inverting buffer -> clk_out (50 fF)
+          +-> VDI -> VDI -> VDI -+  n3 ---------> TRACK1 -> TRACK2 -> trk_clk      |
+          +----------------------+  (same bank)   (bank at 0.75 width, trim[2:0] and half leg on TRACK2)
+   tap(n3) = ring_clk -> splitter -> a, a_b        tap(trk_clk) = trk_tap -> splitter -> b, b_b
+   dbl_clk   = NAND(NAND(a, b_b), NAND(a_b, b))    (lamina_xor)
+   ring_path = the same XOR with b held high
+   retime_clk = the same XOR with a held low (b two gates later)
+   dbl -> retiming flop on retime_clk -> mux select
+   TG mux -> tapered buffer -> clk_out (50 fF)
    clk_out -> A -> B (switched rail) -> two rppd/cmim filters with pull-ups -> StrongARM -> cmp
    cmp -> lamina_trim (SAR on the falling edge of clk_ref) -> trim[2:0], det_en
 ```
 
-Every node of the three ring stages and the two tracking stages carries the same load, so the tracking delay is a fixed fraction of the ring's stage delay at every code. The doubled output is high for the tracking delay t_d after each ring edge, so its duty is 2 t_d / T, and 50% needs t_d = 1.5 stage delays. Doubled cycles alternate between cycles started by a rising and by a falling ring edge, so every duty figure here is the worst of the two kinds, each averaged over its own cycles.
+The first tracking stage repeats the ring stage's inverter, so n3 carries exactly one ring stage input, and n1 and n2 each carry a ring stage with its bank off as a matching dummy. The tracking stages carry 0.75 of a ring node's bank, so the tracking delay is a fixed fraction of the ring period at every code, and the trim changes only the second tracking stage's drive. The doubled output is high for the tracking delay t_d after each ring edge, so its duty is 2 t_d / T, and 50% needs t_d = T/4. Doubled cycles alternate between cycles started by a rising and by a falling ring edge, so every duty figure here is the worst of the two kinds, each averaged over its own cycles.
 
 ## Results
 
@@ -65,6 +66,7 @@ The project needs the tools below. They are on the machine image, and `.ci/run` 
 | `make` | netlists the leaf cells into `build/netlist/` and compiles the trim logic |
 | `make sim` | the main job: the top and sweep benches at the typical corner through `signoff sim` |
 | `make check` | the test command of CI: build, `signoff run signoff/lamina.toml` whole, the project's own tests, then the pending list |
+| `make crossings` | outside CI: the block benches stage, core, doubler and detect at the crossings of the specification's ranges (`crossings/crossings.toml`), into `build/crossings/` |
 
 `bash .ci/run` runs `make check` on a clean clone.
 
@@ -72,10 +74,11 @@ The project needs the tools below. They are on the machine image, and `.ci/run` 
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf cells; the three core cells are typed out by `cells/gen_core.py` from `cells/core_sizes.json` |
-| `spice/` | hand-written SPICE levels: lamina_ring, lamina_core, lamina_detector, lamina_dco |
+| `cells/` | xschem leaf cells; the ring and tracking stages are typed out by `cells/gen_core.py` from `cells/core_sizes.json` |
+| `spice/` | hand-written SPICE levels: lamina_ring, lamina_track, lamina_doubler, lamina_core, lamina_output, lamina_detector, lamina_dco |
 | `rtl/` | lamina_trim, the power-up search |
-| `benches/` | ngspice benches: sweep, duty, detect, top, and the block benches stage, core and pulsewidth |
+| `benches/` | ngspice benches: sweep, duty, detect, top, and the block benches stage, core, doubler and pulsewidth |
+| `crossings/` | the configuration of `make crossings` |
 | `measure/` | per-cycle frequency and duty from ngspice output (product code, tested in `tests/`) |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the generator, and the planted faults |
