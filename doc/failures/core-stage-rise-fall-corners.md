@@ -15,7 +15,17 @@ We tried three pull-up widths with the pull-down at 1.63 um, before the code lin
 | 1.80 um | 0.947 | 1.030 | 1.000 |
 
 ## Fix
-Not found yet. The ring's own high and low times at n3 differ by about 1.8% at code 0 at ss_1p08V_m20C, which is the share that splits the two kinds of doubled cycle there. The core bench, which includes it, reads the two kinds 0.7% apart at that corner and code. Candidates are a stage whose switching point is held at mid-rail over the corners, or a slightly longer channel in the main devices, both checked first on benches/stage.sp at ss_1p08V_m20C and ff_1p32V_m20C.
+Not found yet. A longer channel in the main devices was checked on benches/stage.sp at codes 0 to 2 and widens the spread between the two corners instead of closing it.
+
+| main devices | ss_1p08V_m20C, code 0 | ff_1p32V_m20C, code 0 | spread |
+|---|---|---|---|
+| 1.63/0.13 um and 1.8/0.13 um | 0.948 | 1.032 | 0.084 |
+| 2.0/0.16 um and 2.22/0.16 um | 1.043 | 1.189 | 0.146 |
+| 2.0/0.16 um and 1.8/0.13 um | 0.997 | 1.112 | 0.116 |
+
+A fix must make the pull-down and the pull-up lose drive alike between the fast corner at 1.32 V and the slow corner at 1.08 V.
+
+The ring's own high and low times at n3 differ by about 1.8% at code 0 at ss_1p08V_m20C, which is the share that splits the two kinds of doubled cycle there. The core bench, which includes it, reads the two kinds 0.7% apart at that corner and code. The remaining candidate is a stage whose switching point is held at mid-rail over the corners, checked first on benches/stage.sp at ss_1p08V_m20C and ff_1p32V_m20C.
 
 ## Run
-benches/stage.sp at the corners listed, codes 0 to 15, schematic of cells/lamina_vdi and lamina_vdi_track as typed out by cells/gen_core.py.
+benches/stage.sp at the corners listed, codes 0 to 15 (codes 0 to 2 for the longer channels), schematic of cells/lamina_vdi and lamina_vdi_track as typed out by cells/gen_core.py.
