@@ -46,12 +46,14 @@ xdco code0 code1 code2 code3 dbl trim0 trim1 trim2 det_en clk_ref clk_out cmp vd
 cload clk_out 0 50f
 
 * A ring started from its operating point takes about 10 ns to leave it, so one node starts low.
+* The run starts from these values and not from an operating point, which ngspice
+* could not find at ss_1p08V_m20C.
 .ic v(xdco.xcore.xring.n1)=0
 
 .control
 save v(clk_out) v(code0) v(code1) v(code2) v(code3) v(dbl) i(vmacro)
 * A 4 ps step stopped with 'timestep too small' at 50 ns at typical, so the step stays at 2 ps.
-tran 2p 163n
+tran 2p 163n uic
 set wr_singlescale
 set wr_vecnames
 wrdata sweep.dat v(clk_out) v(code0) v(code1) v(code2) v(code3) v(dbl) i(vmacro)

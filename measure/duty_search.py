@@ -44,7 +44,7 @@ def write_deck(path, template, header, netlist, root, code_levels, trim_levels, 
     if code_count != 1 or trim_count != 1:
         raise wf.MeasureError("benches/duty.sp lacks its level parameters")
     with open(path, "w") as handle:
-        handle.write(f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n.tran 2p {stop:.4g}\n.end\n")
+        handle.write(f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n.tran 2p {stop:.4g} uic\n.end\n")
 
 
 def write_spiceinit(folder):

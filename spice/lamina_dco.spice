@@ -3,14 +3,16 @@
 .subckt lamina_dco code0 code1 code2 code3 dbl trim0 trim1 trim2 det_en clk_ref clk_out cmp vdd vss
 
 * CODE DRIVERS
-xbuf0 b0 code0 vdd vss sg13g2_buf_1
-xbuf1 b1 code1 vdd vss sg13g2_buf_1
-xbuf2 b2 code2 vdd vss sg13g2_buf_1
-xbuf3 b3 code3 vdd vss sg13g2_buf_1
-xinv0 bb0 code0 vdd vss sg13g2_inv_1
-xinv1 bb1 code1 vdd vss sg13g2_inv_1
-xinv2 bb2 code2 vdd vss sg13g2_inv_1
-xinv3 bb3 code3 vdd vss sg13g2_inv_1
+* Each line carries its bank gates and decoupling, about 0.35 pF on bit 3. A buf_1 settled
+* it in about 5 ns, so a code read 1.5 ns after its change was partly the previous one.
+xbuf0 b0 code0 vdd vss sg13g2_buf_8
+xbuf1 b1 code1 vdd vss sg13g2_buf_8
+xbuf2 b2 code2 vdd vss sg13g2_buf_8
+xbuf3 b3 code3 vdd vss sg13g2_buf_8
+xinv0 bb0 code0 vdd vss sg13g2_inv_8
+xinv1 bb1 code1 vdd vss sg13g2_inv_8
+xinv2 bb2 code2 vdd vss sg13g2_inv_8
+xinv3 bb3 code3 vdd vss sg13g2_inv_8
 
 * TRIM DRIVERS
 xtrim0 t0 trim0 vdd vss sg13g2_buf_1
