@@ -212,3 +212,26 @@ revised plan through by hand. Its findings changed the core into the form descri
      - The offset came from the pulse widths that inverters A and B pass (doc/failures/det-edge-offset.md).
        Their P to N ratio was raised so that the widening cancels.
      - detect: offset_mv and offset_pct at every corner
+
+The fixes above are built. Their status on the schematic follows, with figures from the
+whole sign-off run recorded in the README unless a note is named.
+
+- D1: codes 2 to 15 are whole at every corner, but codes 0 and 1 still lose pulses, because the
+  ring's top code came out at 2.35 GHz at typical and the doubled-rate nodes do not settle in
+  106 ps. Open, with the topology questioned in doc/failures/macro-topology.md.
+- D2: the narrowest clk_out pulse of the top bench is 36.0 ps at typical, 115.7 ps and 34.9 ps at
+  the slow corners and 44.0 ps at ff_1p32V_m20C, and 10.8 ps in one sample. The flop, its clock
+  gate and the select inverters take about 384 ps against a window of 236 ps at code 0
+  (doc/failures/out-select-window.md). Open.
+- D3: the trim steps are 1.0% to 1.9% over the code range and 1.2% to 1.5% where the duty
+  crosses 50% at every corner, except 1.53% for one kind at ss_1p08V_m20C.
+- D4: met by construction; doc/stage-loads.md gives the node loads.
+- D5: the macro draws 1.90 mW at typical, code 0 doubled (sweep: power_mw; split in
+  doc/power-split.md).
+- D6: the doubled path's mean offset moves 4.4 ps between codes 0 and 8 at typical, 0.6 and
+  1.6 ps at the slow corners and 3.4 ps at ff_1p32V_m20C, within budget.
+- D7: the duty step between codes 7 and 8 reads -0.13% to +0.10% over the eight samples and
+  -0.18% to +0.01% at the four corners in the top bench, within 0.5%.
+- D8: the detector's offset is within 0.2% of duty at every corner (detect: offset_pct, +0.16%,
+  -0.15%, +0.20% and +0.15%). Over the eight samples the
+  comparator's own offset is about 5 mV sigma against 3 mV (doc/failures/det-comparator-mismatch.md).

@@ -151,12 +151,16 @@ def test_top_duty_step_at_the_top_bank_bit(seven, eight, step):
     assert figures["duty_step_7_8"] == pytest.approx(step, abs=0.05)
 
 
-def test_top_dead_doubled_window_reads_its_share_high():
+def top_columns_dead_at(code):
+    """top_columns with clk_out held low over one doubled code's window."""
     columns = top_columns()
-    time = columns["time"]
-    start = 60e-9 + 3 * DWELL
-    columns["v(clk_out)"] = [0.0 if start <= moment < start + DWELL else value for moment, value in zip(time, columns["v(clk_out)"])]
-    figures, duty, broken = top.measure(columns, VDD)
+    start = 60e-9 + code * DWELL
+    columns["v(clk_out)"] = [0.0 if start <= moment < start + DWELL else value for moment, value in zip(columns["time"], columns["v(clk_out)"])]
+    return columns
+
+
+def test_top_dead_doubled_window_reads_its_share_high():
+    figures, duty, broken = top.measure(top_columns_dead_at(3), VDD)
     assert duty[3] == pytest.approx(0.0, abs=0.2)
     assert figures["duty_worst"] == pytest.approx(0.0, abs=0.2)
     assert len(broken) == 1 and broken[0].startswith("doubled code 3")
@@ -164,11 +168,7 @@ def test_top_dead_doubled_window_reads_its_share_high():
 
 
 def test_top_dead_code_eight_has_no_step():
-    columns = top_columns()
-    time = columns["time"]
-    start = 60e-9 + 8 * DWELL
-    columns["v(clk_out)"] = [0.0 if start <= moment < start + DWELL else value for moment, value in zip(time, columns["v(clk_out)"])]
-    figures, _, broken = top.measure(columns, VDD)
+    figures, _, broken = top.measure(top_columns_dead_at(8), VDD)
     assert "duty_step_7_8" not in figures
     assert any(line.startswith("codes 7 and 8") for line in broken)
 

@@ -23,28 +23,28 @@ The first tracking stage repeats the ring stage's inverter, so n3 carries exactl
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet). They were made by the first whole sign-off run (`signoff run signoff/lamina.toml` in `.ci/run` on a clean clone), with the sweep and top measurements run again on that run's simulation data after the fixes in `doc/failures/bench-sweep-dwell.md` and `doc/failures/top-reset-edge.md`. The whole run took 64 minutes on 8 cores.
+Every figure below comes from the schematic (no layout is drawn yet), made by the whole sign-off run of `.ci/run` on a clean clone of commit f177314 (`signoff run signoff/lamina.toml`, runs in `build/signoff/lamina/spec`); the later commits change only documents, comments, the reasons in `signoff/pending` and one helper of the tests. That run took WALLTIME minutes on 8 cores, against an aim of 25.
 
 | Row | Limit | Typical | Other corners | Status |
 |---|---|---|---|---|
-| dbl_top_slow | at least 2.4 GHz at the slow corners | 3.83 GHz | 2.09 GHz (ss, -20 C), 2.24 GHz (ss, 85 C) | missed |
-| ring_range | at least 2.1 | 2.54 | 2.27, 2.37, 2.71 (ff) | met |
-| ring_monotonic | 0 reversals | 0 | 0 | met |
-| dbl_monotonic | 0 reversals | 1 | 1, 2, 0 (ff) | missed |
-| power | at most 2 mW, typical | 2.26 mW | | missed |
-| duty_trimmed | 47% to 53% | 88.0% | 83.9%, 0.0%, 100.0% | missed |
-| duty_untrimmed | printed | 84.7% | 82.3%, 87.5%, 86.9% | printed |
-| duty_mismatch | 46% to 54%, 8 samples | 0.0% to 100.0% | | missed |
+| dbl_top_slow | at least 2.4 GHz at the slow corners | | 2.62 GHz (ss, -20 C), 2.62 GHz (ss, 85 C) | met |
+| ring_range | at least 2.1 | 2.98 | 2.65, 2.76, 3.20 (ff) | met |
+| ring_monotonic | 0 reversals | 0 | 0, 0, 0 | met |
+| dbl_monotonic | 0 reversals | 0 | 1, 1, 0 | missed |
+| power | at most 2 mW, typical | 1.90 mW | | met |
+| duty_trimmed | 47% to 53% | 74.5% | 71.5%, 72.4%, 72.0% | missed |
+| duty_untrimmed | printed | 88.7% | 71.5%, 72.4%, 45.4% | printed |
+| duty_mismatch | 46% to 54%, 8 samples | 44.8% to 74.4% | | missed |
 | detector_sign | 0 wrong decisions | 0 | 0, 0, 0 | met |
-| function_typical | 46% to 54% | 88.7% | | missed |
-| function | 46% to 54% | 88.7% | 0.0%, 0.0%, 84.3% | missed |
-| startup | at most 20 ns | 3.0 ns | 9.7 ns, 10.0 ns, 1.9 ns | met |
+| function_typical | 46% to 54% | 75.4% | | missed |
+| function | 46% to 54% | 75.4% | 73.1%, 74.1%, 72.1% | missed |
+| startup | at most 20 ns | 2.1 ns | 9.9 ns, 9.0 ns, 1.8 ns | met |
 | model_frequency, search_code, search_time | | | | not built |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_routed | | | | not built |
 
-The other corners are ss_1p08V_m20C, ss_1p08V_85C and ff_1p32V_m20C, in that order. A worst duty is the value farthest from 50%, with its sign, and 0% or 100% means that the output stopped toggling at some code.
+The other corners are ss_1p08V_m20C, ss_1p08V_85C and ff_1p32V_m20C, in that order. A worst duty is the value farthest from 50%, with its sign.
 
-On codes 8 to 15 the doubled duty after the power-up search (9 reference cycles, trim code 4 at typical) is 49.4% to 49.7% at typical. With the best trim the duty bench reads 48.5% to 54.6% on those codes at the other corners, the worst being code 13 at ss_1p08V_m20C. The macro fails at the fastest codes, where the doubler's XNOR no longer drives the mux to the rails (`doc/failures/macro-fast-code-duty.md`), and it draws too much power in the core. `signoff/pending` lists every open row and part with its reason, and `make check` prints it.
+Codes 2 to 15 are whole at every corner. After the power-up search (9 reference cycles, trim code 3) the top bench reads 53.5% to 56.8% on them at typical. Codes 0 and 1 lose pulses at every corner because the ring's top code runs at 2.37 GHz at typical. The doubled-rate nodes of the NAND2 doubler and the TG mux do not settle within its 106 ps half-period, and over the eight samples the two kinds of doubled cycle split by several percent. doc/failures/macro-topology.md gives the causes, the thirteen recorded sizing attempts and the candidate changes of topology. The detector's own offset is within 0.2% of duty at every corner (detect: offset_pct), and the duty step between codes 7 and 8 stays within -0.13% and +0.10% over the eight samples (top: duty_step_7_8). `signoff/pending` lists every open row and part with its reason, and `make check` prints it.
 
 ## Tools
 

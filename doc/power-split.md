@@ -1,6 +1,6 @@
 # Power split at typical, code 0 doubled
 
-The macro draws 1.90 mW at tt_1p20V_27C, code 0 doubled, trim 4, detector off (sweep bench, power_mw, schematic, run build/signoff/pre/spec/sweep/tt_1p20V_27C of `signoff sim signoff/lamina.toml sweep`, with the sg13g2_buf_1 code drivers of that time). The specification allows 2 mW.
+The macro draws 1.90 mW at tt_1p20V_27C, code 0 doubled, trim 4, detector off (sweep bench, power_mw, schematic, from the whole sign-off run recorded in the README). The specification allows 2 mW.
 
 Each side was also measured on its own block bench with its own supply.
 
