@@ -17,7 +17,7 @@ detect: detector decisions after a duty step, offset and off-state power
 vdd vdd 0 {vdd}
 
 * CLOCK SOURCES
-* Each clock is a rail with two trains of low pulses in series, the lead-in duty
+* Each clock is a rail with two trains of low pulses in series, the opening duty
 * followed by the step duty. lamina_outbuf inverts, so a source low pulse is a
 * clk_out high pulse. The hi and lo pair steps one reference cycle before the
 * rising edge at 60 ns. The second pair steps just after the falling edge at
