@@ -23,7 +23,7 @@ The first tracking stage repeats the ring stage's inverter, so n3 carries exactl
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), made by the whole sign-off run of `.ci/run` on a clean clone of commit f177314 (`signoff run signoff/lamina.toml`, runs in `build/signoff/lamina/spec`); the later commits change only documents, comments, the reasons in `signoff/pending` and one helper of the tests. That run took 56 minutes on 8 cores against an aim of 25 (42 minutes for the rows, of which the 13 top runs take most, then 14 for the planted faults, whose top run starts only after the rows), and ended with SIGNOFF OPEN.
+Every figure below comes from the schematic (no layout is drawn yet), made by the whole sign-off run of `.ci/run` on a clean clone of commit f177314 (`signoff run signoff/lamina.toml`, runs in `build/signoff/lamina/spec`); the later commits change only documents, comments, reasons and rows with no colon in `signoff/pending`, and one helper of the tests. That run took 56 minutes on 8 cores against an aim of 25 (42 minutes for the rows, of which the 13 top runs take most, then 14 for the planted faults, whose top run starts only after the rows), and ended with SIGNOFF OPEN.
 
 | Row | Limit | Typical | Other corners | Status |
 |---|---|---|---|---|
