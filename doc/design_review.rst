@@ -223,13 +223,16 @@ whole sign-off run recorded in the README unless a note is named.
   the slow corners and 44.0 ps at ff_1p32V_m20C, and 10.8 ps in one sample. The flop, its clock
   gate and the select inverters take about 384 ps against a window of 236 ps at code 0
   (doc/failures/out-select-window.md). Open.
-- D3: the trim steps are 1.0% to 1.9% over the code range and 1.2% to 1.5% where the duty
-  crosses 50% at every corner, except 1.53% for one kind at ss_1p08V_m20C.
+- D3: on benches/core.sp at code 8 of each corner, the trim steps are 1.0% to 1.9% over the
+  trim range and 1.2% to 1.5% where the duty crosses 50%, except 1.53% for one kind at
+  ss_1p08V_m20C.
 - D4: met by construction; doc/stage-loads.md gives the node loads.
 - D5: the macro draws 1.90 mW at typical, code 0 doubled (sweep: power_mw; split in
   doc/power-split.md).
-- D6: the doubled path's mean offset moves 4.4 ps between codes 0 and 8 at typical, 0.6 and
-  1.6 ps at the slow corners and 3.4 ps at ff_1p32V_m20C, within budget.
+- D6: on benches/doubler.sp at the ring's own code 0 and code 8 frequencies, the doubled path's
+  mean offset moves 4.4 ps between the two codes at typical, 0.6 and 1.6 ps at the slow corners
+  and 3.4 ps at ff_1p32V_m20C, within budget. At code 0 the nodes do not settle (D1), so the
+  figure there carries that error too.
 - D7: the duty step between codes 7 and 8 reads -0.13% to +0.10% over the eight samples and
   -0.18% to +0.01% at the four corners in the top bench, within 0.5%.
 - D8: the detector's offset is within 0.2% of duty at every corner (detect: offset_pct, +0.16%,

@@ -3,8 +3,8 @@
 .subckt lamina_dco code0 code1 code2 code3 dbl trim0 trim1 trim2 det_en clk_ref clk_out cmp vdd vss
 
 * CODE DRIVERS
-* Each line carries its bank gates and decoupling, about 0.35 pF on bit 3. A buf_1 settled
-* it in about 5 ns, so a code read 1.5 ns after its change was partly the previous one.
+* Each line carries its bank gates and decoupling, an estimated 0.35 pF on bit 3. With buf_1
+* drivers a code read 1.5 ns after its change was still partly the previous one.
 xbuf0 b0 code0 vdd vss sg13g2_buf_8
 xbuf1 b1 code1 vdd vss sg13g2_buf_8
 xbuf2 b2 code2 vdd vss sg13g2_buf_8

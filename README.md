@@ -44,7 +44,7 @@ Every figure below comes from the schematic (no layout is drawn yet), made by th
 
 The other corners are ss_1p08V_m20C, ss_1p08V_85C and ff_1p32V_m20C, in that order. A worst duty is the value farthest from 50%, with its sign.
 
-Codes 2 to 15 are whole at every corner. After the power-up search (9 reference cycles, trim code 3) the top bench reads 53.5% to 56.8% on them at typical. Codes 0 and 1 lose pulses at every corner because the ring's top code runs at 2.37 GHz at typical. The doubled-rate nodes of the NAND2 doubler and the TG mux do not settle within its 106 ps half-period, and over the eight samples the two kinds of doubled cycle split by several percent. doc/failures/macro-topology.md gives the causes, the thirteen recorded sizing attempts and the candidate changes of topology. The detector's own offset is within 0.2% of duty at every corner (detect: offset_pct), and the duty step between codes 7 and 8 stays within -0.13% and +0.10% over the eight samples (top: duty_step_7_8). `signoff/pending` lists every open row and part with its reason, and `make check` prints it.
+In the sweep, codes 2 to 15 are whole at every corner (the doubled frequency is twice the ring's). At the slow corners the top bench's 5 ns dwell leaves fewer than two cycles of each kind at the slowest codes (11 to 15), so it reads their duty as the share of the window that is high and says so in its output; a longer dwell is listed in `signoff/pending`. After the power-up search (9 reference cycles, trim code 3) the top bench reads 53.5% to 56.8% on them at typical. Codes 0 and 1 lose pulses at every corner because the ring's top code runs at 2.37 GHz at typical. The doubled-rate nodes of the NAND2 doubler and the TG mux do not settle within its 106 ps half-period, and over the eight samples the two kinds of doubled cycle split by several percent. doc/failures/macro-topology.md gives the causes, the thirteen recorded sizing attempts and the candidate changes of topology. The detector's own offset is within 0.2% of duty at every corner (detect: offset_pct), and the duty step between codes 7 and 8 stays within -0.13% and +0.10% over the eight samples (top: duty_step_7_8). `signoff/pending` lists every open row and part with its reason, and `make check` prints it.
 
 ## Tools
 
