@@ -1,12 +1,11 @@
-lamina doubled path: splitters, doubler, ring path, mux and output buffer fed from two ring-rate clocks
+lamina doubled path: taps, splitters, doubler and output buffer fed from two ring-rate clocks
 .include $ROOT/spice/lamina_doubler.spice
-.include $ROOT/spice/lamina_output.spice
 
 * RING FREQUENCY
 * Code 0 and code 8 of the corner's ring, picked by supply.
 .param code = 0
 .param ring_code = {code}
-.param fring = {vdd < 1.14 ? (ring_code < 4 ? 1.45e9 : 0.76e9) : (vdd < 1.26 ? (ring_code < 4 ? 2.36e9 : 1.15e9) : (ring_code < 4 ? 3.6e9 : 1.65e9))}
+.param fring = {vdd < 1.14 ? (ring_code < 4 ? 1.40e9 : 0.77e9) : (vdd < 1.26 ? (ring_code < 4 ? 2.27e9 : 1.12e9) : (ring_code < 4 ? 3.58e9 : 1.65e9))}
 .param period = {1/fring}
 .param edge = {period/6}
 .csparam vhalf = {vdd/2}
@@ -27,21 +26,19 @@ vring ring_src 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period}
 vtrk trk_src 0 pulse(0 {vdd} {3*period/4} {edge} {edge} {period/2-edge} {period})
 rring ring_src n3 200
 rtrk trk_src trk_clk 200
-xtapr ring_clk n3 vdd 0 sg13g2_inv_1
-xtapt trk_tap trk_clk vdd 0 sg13g2_inv_1
+xtapr n3 vdd ring_clk vdd 0 lamina_tap
+xtapt trk_clk vdd trk_tap vdd 0 lamina_tap
 cwr ring_clk 0 4f
 cwt trk_tap 0 4f
 
 * DOUBLED PATH
-vdblsel dbl_src 0 {vdd}
-rdbl dbl_src dbl 1k
-xdoubler ring_clk trk_tap ring_path dbl_clk retime_clk vdbl 0 lamina_doubler
-xoutput ring_path dbl_clk retime_clk dbl clk_out vdbl 0 lamina_output
+xdoubler ring_clk trk_tap dbl_clk vdbl 0 lamina_doubler
+xout dbl_clk clk_out vdbl 0 lamina_outbuf
 cload clk_out 0 50f
 cwire clk_out 0 3f
 
 .save v(ring_clk) v(trk_tap) v(xdoubler.a) v(xdoubler.a_b) v(xdoubler.b) v(xdoubler.b_b) i(vdbl)
-.save v(xdoubler.xdbl.x1) v(xdoubler.xdbl.x2) v(dbl_clk) v(ring_path) v(xoutput.xmux.a_n) v(xoutput.xmux.b_n) v(xoutput.mux_out) v(xoutput.xout.n1) v(xoutput.xout.n2) v(clk_out)
+.save v(xdoubler.xdbl.x1) v(xdoubler.xdbl.x2) v(dbl_clk) v(xout.n1) v(xout.n2) v(clk_out)
 
 .control
 tran 0.5p $&tend
@@ -77,8 +74,9 @@ echo "skew_trk_fall_ps = $&skew_trk_fall_ps"
 echo "skew_limit_ps = $&skew_limit_ps"
 
 * DUTY OF EACH KIND
-* A kind-a cycle starts on a rising edge of a (rising ring tap), a kind-b cycle on a falling one.
-* High times are read at dbl_clk and at clk_out, over three cycles of each kind.
+* A kind-a cycle starts on a rising edge of a, a kind-b cycle on a falling one. dbl_clk is
+* a XNOR b, so a kind's high time is read from dbl_clk's low pulse and from clk_out's high one,
+* over three cycles of each kind.
 let n = 0
 let ha_dbl = 0
 let hb_dbl = 0
@@ -87,21 +85,21 @@ let hb_out = 0
 let t = t0
 while n < 3
   meas tran ta when v(xdoubler.a)=$&vh rise=1 td=$&t
-  meas tran tyr when v(dbl_clk)=$&vh rise=1 td=$&ta
-  meas tran tyf when v(dbl_clk)=$&vh fall=1 td=$&tyr
-  meas tran tor when v(clk_out)=$&vh rise=1 td=$&tyr
+  meas tran tyf when v(dbl_clk)=$&vh fall=1 td=$&ta
+  meas tran tyr when v(dbl_clk)=$&vh rise=1 td=$&tyf
+  meas tran tor when v(clk_out)=$&vh rise=1 td=$&tyf
   meas tran tof when v(clk_out)=$&vh fall=1 td=$&tor
-  let ha_dbl = ha_dbl+tyf-tyr
+  let ha_dbl = ha_dbl+tyr-tyf
   let ha_out = ha_out+tof-tor
-  let delay_a = tor-tyr
+  let delay_a = tor-tyf
   meas tran tb when v(xdoubler.a)=$&vh fall=1 td=$&ta
-  meas tran tyr when v(dbl_clk)=$&vh rise=1 td=$&tb
-  meas tran tyf when v(dbl_clk)=$&vh fall=1 td=$&tyr
-  meas tran tor when v(clk_out)=$&vh rise=1 td=$&tyr
+  meas tran tyf when v(dbl_clk)=$&vh fall=1 td=$&tb
+  meas tran tyr when v(dbl_clk)=$&vh rise=1 td=$&tyf
+  meas tran tor when v(clk_out)=$&vh rise=1 td=$&tyf
   meas tran tof when v(clk_out)=$&vh fall=1 td=$&tor
-  let hb_dbl = hb_dbl+tyf-tyr
+  let hb_dbl = hb_dbl+tyr-tyf
   let hb_out = hb_out+tof-tor
-  let delay_b = tor-tyr
+  let delay_b = tor-tyf
   let t = tb
   let n = n+1
 end
@@ -187,107 +185,39 @@ echo "high_dbl_clk_v = $&hi_dbl_clk"
 echo "rise_dbl_clk_ps = $&rise_dbl_clk_ps"
 echo "fall_dbl_clk_ps = $&fall_dbl_clk_ps"
 
-meas tran lo_ring_path min v(ring_path) from=$&t0 to=$&tw
-meas tran hi_ring_path max v(ring_path) from=$&t0 to=$&tw
-meas tran r1 when v(ring_path)=$&vl rise=1 td=$&t0
-meas tran r2 when v(ring_path)=$&vu rise=1 td=$&r1
-meas tran r3 when v(ring_path)=$&vl rise=1 td=$&r2
-meas tran r4 when v(ring_path)=$&vu rise=1 td=$&r3
-meas tran f1 when v(ring_path)=$&vu fall=1 td=$&t0
-meas tran f2 when v(ring_path)=$&vl fall=1 td=$&f1
-meas tran f3 when v(ring_path)=$&vu fall=1 td=$&f2
-meas tran f4 when v(ring_path)=$&vl fall=1 td=$&f3
-let rise_ring_path_ps = 1e12*max(r2-r1, r4-r3)
-let fall_ring_path_ps = 1e12*max(f2-f1, f4-f3)
-echo "low_ring_path_v = $&lo_ring_path"
-echo "high_ring_path_v = $&hi_ring_path"
-echo "rise_ring_path_ps = $&rise_ring_path_ps"
-echo "fall_ring_path_ps = $&fall_ring_path_ps"
+meas tran lo_n1 min v(xout.n1) from=$&t0 to=$&tw
+meas tran hi_n1 max v(xout.n1) from=$&t0 to=$&tw
+meas tran r1 when v(xout.n1)=$&vl rise=1 td=$&t0
+meas tran r2 when v(xout.n1)=$&vu rise=1 td=$&r1
+meas tran r3 when v(xout.n1)=$&vl rise=1 td=$&r2
+meas tran r4 when v(xout.n1)=$&vu rise=1 td=$&r3
+meas tran f1 when v(xout.n1)=$&vu fall=1 td=$&t0
+meas tran f2 when v(xout.n1)=$&vl fall=1 td=$&f1
+meas tran f3 when v(xout.n1)=$&vu fall=1 td=$&f2
+meas tran f4 when v(xout.n1)=$&vl fall=1 td=$&f3
+let rise_n1_ps = 1e12*max(r2-r1, r4-r3)
+let fall_n1_ps = 1e12*max(f2-f1, f4-f3)
+echo "low_n1_v = $&lo_n1"
+echo "high_n1_v = $&hi_n1"
+echo "rise_n1_ps = $&rise_n1_ps"
+echo "fall_n1_ps = $&fall_n1_ps"
 
-meas tran lo_mux_a min v(xoutput.xmux.a_n) from=$&t0 to=$&tw
-meas tran hi_mux_a max v(xoutput.xmux.a_n) from=$&t0 to=$&tw
-meas tran r1 when v(xoutput.xmux.a_n)=$&vl rise=1 td=$&t0
-meas tran r2 when v(xoutput.xmux.a_n)=$&vu rise=1 td=$&r1
-meas tran r3 when v(xoutput.xmux.a_n)=$&vl rise=1 td=$&r2
-meas tran r4 when v(xoutput.xmux.a_n)=$&vu rise=1 td=$&r3
-meas tran f1 when v(xoutput.xmux.a_n)=$&vu fall=1 td=$&t0
-meas tran f2 when v(xoutput.xmux.a_n)=$&vl fall=1 td=$&f1
-meas tran f3 when v(xoutput.xmux.a_n)=$&vu fall=1 td=$&f2
-meas tran f4 when v(xoutput.xmux.a_n)=$&vl fall=1 td=$&f3
-let rise_mux_a_ps = 1e12*max(r2-r1, r4-r3)
-let fall_mux_a_ps = 1e12*max(f2-f1, f4-f3)
-echo "low_mux_a_v = $&lo_mux_a"
-echo "high_mux_a_v = $&hi_mux_a"
-echo "rise_mux_a_ps = $&rise_mux_a_ps"
-echo "fall_mux_a_ps = $&fall_mux_a_ps"
-
-meas tran lo_mux_b min v(xoutput.xmux.b_n) from=$&t0 to=$&tw
-meas tran hi_mux_b max v(xoutput.xmux.b_n) from=$&t0 to=$&tw
-meas tran r1 when v(xoutput.xmux.b_n)=$&vl rise=1 td=$&t0
-meas tran r2 when v(xoutput.xmux.b_n)=$&vu rise=1 td=$&r1
-meas tran r3 when v(xoutput.xmux.b_n)=$&vl rise=1 td=$&r2
-meas tran r4 when v(xoutput.xmux.b_n)=$&vu rise=1 td=$&r3
-meas tran f1 when v(xoutput.xmux.b_n)=$&vu fall=1 td=$&t0
-meas tran f2 when v(xoutput.xmux.b_n)=$&vl fall=1 td=$&f1
-meas tran f3 when v(xoutput.xmux.b_n)=$&vu fall=1 td=$&f2
-meas tran f4 when v(xoutput.xmux.b_n)=$&vl fall=1 td=$&f3
-let rise_mux_b_ps = 1e12*max(r2-r1, r4-r3)
-let fall_mux_b_ps = 1e12*max(f2-f1, f4-f3)
-echo "low_mux_b_v = $&lo_mux_b"
-echo "high_mux_b_v = $&hi_mux_b"
-echo "rise_mux_b_ps = $&rise_mux_b_ps"
-echo "fall_mux_b_ps = $&fall_mux_b_ps"
-
-meas tran lo_mux_out min v(xoutput.mux_out) from=$&t0 to=$&tw
-meas tran hi_mux_out max v(xoutput.mux_out) from=$&t0 to=$&tw
-meas tran r1 when v(xoutput.mux_out)=$&vl rise=1 td=$&t0
-meas tran r2 when v(xoutput.mux_out)=$&vu rise=1 td=$&r1
-meas tran r3 when v(xoutput.mux_out)=$&vl rise=1 td=$&r2
-meas tran r4 when v(xoutput.mux_out)=$&vu rise=1 td=$&r3
-meas tran f1 when v(xoutput.mux_out)=$&vu fall=1 td=$&t0
-meas tran f2 when v(xoutput.mux_out)=$&vl fall=1 td=$&f1
-meas tran f3 when v(xoutput.mux_out)=$&vu fall=1 td=$&f2
-meas tran f4 when v(xoutput.mux_out)=$&vl fall=1 td=$&f3
-let rise_mux_out_ps = 1e12*max(r2-r1, r4-r3)
-let fall_mux_out_ps = 1e12*max(f2-f1, f4-f3)
-echo "low_mux_out_v = $&lo_mux_out"
-echo "high_mux_out_v = $&hi_mux_out"
-echo "rise_mux_out_ps = $&rise_mux_out_ps"
-echo "fall_mux_out_ps = $&fall_mux_out_ps"
-
-meas tran lo_buf1 min v(xoutput.xout.n1) from=$&t0 to=$&tw
-meas tran hi_buf1 max v(xoutput.xout.n1) from=$&t0 to=$&tw
-meas tran r1 when v(xoutput.xout.n1)=$&vl rise=1 td=$&t0
-meas tran r2 when v(xoutput.xout.n1)=$&vu rise=1 td=$&r1
-meas tran r3 when v(xoutput.xout.n1)=$&vl rise=1 td=$&r2
-meas tran r4 when v(xoutput.xout.n1)=$&vu rise=1 td=$&r3
-meas tran f1 when v(xoutput.xout.n1)=$&vu fall=1 td=$&t0
-meas tran f2 when v(xoutput.xout.n1)=$&vl fall=1 td=$&f1
-meas tran f3 when v(xoutput.xout.n1)=$&vu fall=1 td=$&f2
-meas tran f4 when v(xoutput.xout.n1)=$&vl fall=1 td=$&f3
-let rise_buf1_ps = 1e12*max(r2-r1, r4-r3)
-let fall_buf1_ps = 1e12*max(f2-f1, f4-f3)
-echo "low_buf1_v = $&lo_buf1"
-echo "high_buf1_v = $&hi_buf1"
-echo "rise_buf1_ps = $&rise_buf1_ps"
-echo "fall_buf1_ps = $&fall_buf1_ps"
-
-meas tran lo_buf2 min v(xoutput.xout.n2) from=$&t0 to=$&tw
-meas tran hi_buf2 max v(xoutput.xout.n2) from=$&t0 to=$&tw
-meas tran r1 when v(xoutput.xout.n2)=$&vl rise=1 td=$&t0
-meas tran r2 when v(xoutput.xout.n2)=$&vu rise=1 td=$&r1
-meas tran r3 when v(xoutput.xout.n2)=$&vl rise=1 td=$&r2
-meas tran r4 when v(xoutput.xout.n2)=$&vu rise=1 td=$&r3
-meas tran f1 when v(xoutput.xout.n2)=$&vu fall=1 td=$&t0
-meas tran f2 when v(xoutput.xout.n2)=$&vl fall=1 td=$&f1
-meas tran f3 when v(xoutput.xout.n2)=$&vu fall=1 td=$&f2
-meas tran f4 when v(xoutput.xout.n2)=$&vl fall=1 td=$&f3
-let rise_buf2_ps = 1e12*max(r2-r1, r4-r3)
-let fall_buf2_ps = 1e12*max(f2-f1, f4-f3)
-echo "low_buf2_v = $&lo_buf2"
-echo "high_buf2_v = $&hi_buf2"
-echo "rise_buf2_ps = $&rise_buf2_ps"
-echo "fall_buf2_ps = $&fall_buf2_ps"
+meas tran lo_n2 min v(xout.n2) from=$&t0 to=$&tw
+meas tran hi_n2 max v(xout.n2) from=$&t0 to=$&tw
+meas tran r1 when v(xout.n2)=$&vl rise=1 td=$&t0
+meas tran r2 when v(xout.n2)=$&vu rise=1 td=$&r1
+meas tran r3 when v(xout.n2)=$&vl rise=1 td=$&r2
+meas tran r4 when v(xout.n2)=$&vu rise=1 td=$&r3
+meas tran f1 when v(xout.n2)=$&vu fall=1 td=$&t0
+meas tran f2 when v(xout.n2)=$&vl fall=1 td=$&f1
+meas tran f3 when v(xout.n2)=$&vu fall=1 td=$&f2
+meas tran f4 when v(xout.n2)=$&vl fall=1 td=$&f3
+let rise_n2_ps = 1e12*max(r2-r1, r4-r3)
+let fall_n2_ps = 1e12*max(f2-f1, f4-f3)
+echo "low_n2_v = $&lo_n2"
+echo "high_n2_v = $&hi_n2"
+echo "rise_n2_ps = $&rise_n2_ps"
+echo "fall_n2_ps = $&fall_n2_ps"
 
 meas tran lo_clk_out min v(clk_out) from=$&t0 to=$&tw
 meas tran hi_clk_out max v(clk_out) from=$&t0 to=$&tw

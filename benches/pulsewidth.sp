@@ -1,11 +1,11 @@
 lamina select change: narrowest clk_out pulse while dbl toggles at six ring phases
 .include $ROOT/spice/lamina_doubler.spice
-.include $ROOT/spice/lamina_output.spice
+.include $ROOT/spice/lamina_select.spice
 
 * RING FREQUENCY
 .param code = 0
 .param ring_code = {code}
-.param fring = {vdd < 1.14 ? (ring_code < 4 ? 1.35e9 : 0.75e9) : (vdd < 1.26 ? (ring_code < 4 ? 2.12e9 : 1.15e9) : (ring_code < 4 ? 3.12e9 : 1.7e9))}
+.param fring = {vdd < 1.14 ? (ring_code < 4 ? 1.40e9 : 0.77e9) : (vdd < 1.26 ? (ring_code < 4 ? 2.27e9 : 1.12e9) : (ring_code < 4 ? 3.58e9 : 1.65e9))}
 .param period = {1/fring}
 .param edge = {period/6}
 .param dedge = 30p
@@ -23,8 +23,8 @@ vring ring_src 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period}
 vtrk trk_src 0 pulse(0 {vdd} {3*period/4} {edge} {edge} {period/2-edge} {period})
 rring ring_src n3 200
 rtrk trk_src trk_clk 200
-xtapr ring_clk n3 vdd 0 sg13g2_inv_1
-xtapt trk_tap trk_clk vdd 0 sg13g2_inv_1
+xtapr n3 vdd ring_clk vdd 0 lamina_tap
+xtapt trk_clk sel trk_tap vdd 0 lamina_tap
 cwr ring_clk 0 4f
 cwt trk_tap 0 4f
 
@@ -40,13 +40,14 @@ vdblsel dbl_src 0 pwl(0 0
 rdbl dbl_src dbl 1k
 
 * DOUBLED PATH
-xdoubler ring_clk trk_tap ring_path dbl_clk retime_clk vdbl 0 lamina_doubler
-xoutput ring_path dbl_clk retime_clk dbl clk_out vdbl 0 lamina_output
+xselect trk_clk dbl sel vdd 0 lamina_select
+xdoubler ring_clk trk_tap dbl_clk vdbl 0 lamina_doubler
+xout dbl_clk clk_out vdbl 0 lamina_outbuf
 cload clk_out 0 50f
 cwire clk_out 0 3f
 
-.ic v(xoutput.sel)=0
-.save v(clk_out) v(retime_clk) v(xoutput.xmux.selt) v(xoutput.xmux.selb)
+.ic v(sel)=0
+.save v(clk_out) v(trk_clk) v(sel)
 
 .control
 tran 0.5p $&tend
@@ -88,29 +89,22 @@ while k < 120
   let k = k+1
 end
 * SELECT TIMING
-* Both mux inputs are equal from a rising edge of the retime clock for half a ring period,
-* and each change of the mux's select lines must fall inside such a window.
+* sel must change while trk_clk is low: early is the time from the falling edge of trk_clk
+* before the change, late the time from the change to the next rising edge.
 let i = 0
 let tsel = tsettle
 let late_min = tper
 let early_min = tper
 while i < 6
-  meas tran tselt when v(xoutput.xmux.selt)=$&vh cross=1 td=$&tsel
-  if tselt <= tsel
+  meas tran tchange when v(sel)=$&vh cross=1 td=$&tsel
+  if tchange <= tsel
     break
   end
-  let tback = tselt-tper
-  meas tran tclock when v(retime_clk)=$&vh rise=1 td=$&tback
-  let tlook = tclock-1e-12
-  meas tran tselb when v(xoutput.xmux.selb)=$&vh cross=1 td=$&tlook
-  let tfirst = tselb
-  let tlast = tselt
-  if tselb > tselt
-    let tfirst = tselt
-    let tlast = tselb
-  end
-  let late = tclock+tper/2-tlast
-  let early = tfirst-tclock
+  let tback = tchange-tper
+  meas tran tfall when v(trk_clk)=$&vh fall=1 td=$&tback
+  meas tran trise when v(trk_clk)=$&vh rise=1 td=$&tfall
+  let late = trise-tchange
+  let early = tchange-tfall
   if late < late_min
     let late_min = late
   end
@@ -118,7 +112,7 @@ while i < 6
     let early_min = early
   end
   let changes = changes+1
-  let tsel = tselt+1e-12
+  let tsel = tchange+1e-12
   let i = i+1
 end
 let window_late_ps = 1e12*late_min

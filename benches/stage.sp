@@ -48,10 +48,10 @@ x4 n3 n4 b0 b1 b2 b3 bb0 bb1 bb2 bb3 vdd 0 lamina_vdi
 xdum1 n1 dum1 0 0 0 0 vdd vdd vdd vdd vdd 0 lamina_vdi
 xdum2 n2 dum2 0 0 0 0 vdd vdd vdd vdd vdd 0 lamina_vdi
 xdum4 n4 dum4 0 0 0 0 vdd vdd vdd vdd vdd 0 lamina_vdi
-xtap1 tap1 n1 vdd 0 sg13g2_inv_1
-xtap2 tap2 n2 vdd 0 sg13g2_inv_1
-xtap3 ring_clk n3 vdd 0 sg13g2_inv_1
-xtap4 tap4 n4 vdd 0 sg13g2_inv_1
+xtap1 n1 vdd tap1 vdd 0 lamina_tap
+xtap2 n2 vdd tap2 vdd 0 lamina_tap
+xtap3 n3 vdd ring_clk vdd 0 lamina_tap
+xtap4 n4 vdd tap4 vdd 0 lamina_tap
 cw1 n1 0 3f
 cw2 n2 0 3f
 cw3 n3 0 3f
@@ -62,7 +62,7 @@ cwd4 dum4 0 1f
 cwt1 tap1 0 1f
 cwt2 tap2 0 1f
 cwt4 tap4 0 1f
-xtrack n3 b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th trk_tap vdd 0 lamina_track
+xtrack n3 b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th vdd trk_clk trk_tap vdd 0 lamina_track
 
 * DOUBLER INPUTS
 xsr sr ring_clk vdd 0 sg13g2_inv_2
@@ -74,7 +74,7 @@ cwt trk_tap 0 2f
 * A known capacitance on n2 or on a tracking node turns that stage's delay into a load.
 ccal2 n2 0 {cring}
 ccalm xtrack.trk_mid 0 {cmid}
-ccalo xtrack.trk_clk 0 {cout}
+ccalo trk_clk 0 {cout}
 
 * BANK OFF-STATE RATIO
 * Bit 3 of the ring bank is copied from kit devices at the unit size in cells/core_sizes.json,
@@ -90,7 +90,7 @@ xcpon gon 0 gon vdd sg13_lv_pmos w={8*wunit} l={lunitp} ng=8
 xcnoff goff 0 goff 0 sg13_lv_nmos w={8*wunit} l={lunitn} ng=8
 xcpoff goff vdd goff vdd sg13_lv_pmos w={8*wunit} l={lunitp} ng=8
 
-.save v(n1) v(n2) v(n3) v(xtrack.trk_mid) v(xtrack.trk_clk) i(von) i(voff)
+.save v(n1) v(n2) v(n3) v(xtrack.trk_mid) v(trk_clk) i(von) i(voff)
 
 .control
 let vh=vhalf
@@ -123,8 +123,8 @@ while i <= clast
   meas tran nf trig v(n2) val=$&vh rise=1 targ v(n3) val=$&vh fall=1
   meas tran ar trig v(n3) val=$&vh fall=1 targ v(xtrack.trk_mid) val=$&vh rise=1
   meas tran af trig v(n3) val=$&vh rise=1 targ v(xtrack.trk_mid) val=$&vh fall=1
-  meas tran br trig v(xtrack.trk_mid) val=$&vh fall=1 targ v(xtrack.trk_clk) val=$&vh rise=1
-  meas tran bf trig v(xtrack.trk_mid) val=$&vh rise=1 targ v(xtrack.trk_clk) val=$&vh fall=1
+  meas tran br trig v(xtrack.trk_mid) val=$&vh fall=1 targ v(trk_clk) val=$&vh rise=1
+  meas tran bf trig v(xtrack.trk_mid) val=$&vh rise=1 targ v(trk_clk) val=$&vh fall=1
   let ts_rise_ps=1e12*sr
   let ts_fall_ps=1e12*sf
   let rise_over_fall=sr/sf
@@ -201,8 +201,8 @@ if cfirst = 0
         echo "c$&c load_mid_ff = $&load"
       end
       if node = 2
-        meas tran br trig v(xtrack.trk_mid) val=$&vh fall=1 targ v(xtrack.trk_clk) val=$&vh rise=1
-        meas tran bf trig v(xtrack.trk_mid) val=$&vh rise=1 targ v(xtrack.trk_clk) val=$&vh fall=1
+        meas tran br trig v(xtrack.trk_mid) val=$&vh fall=1 targ v(trk_clk) val=$&vh rise=1
+        meas tran bf trig v(xtrack.trk_mid) val=$&vh rise=1 targ v(trk_clk) val=$&vh fall=1
         let load=1e15*cal*t2[c]/((br+bf)/2-t2[c])
         echo "c$&c load_out_ff = $&load"
       end

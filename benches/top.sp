@@ -3,7 +3,7 @@ lamina-clock top: macro and trim logic from a supply ramp, search, hand-over, 16
 .include $ROOT/spice/lamina_detector.spice
 .include $ROOT/spice/lamina_dco.spice
 
-.param edge=50p ramp=2n release=15n handover=200n dwell=5n
+.param edge=50p ramp=2n release=15n handover=200n dwell=8n
 
 * SUPPLIES
 vmacro vdd 0 pwl(0 0 {ramp} {vdd})
@@ -55,7 +55,7 @@ cload clk_out 0 50f
 
 .control
 save v(clk_out) v(vdd) v(clk_ref) v(rst_n) v(done) v(code0) v(code1) v(code2) v(code3) v(dbl) v(trim0) v(trim1) v(trim2)
-tran 4p 280n
+tran 4p 328n
 set wr_singlescale
 set wr_vecnames
 wrdata top.dat v(clk_out) v(vdd) v(clk_ref) v(rst_n) v(done) v(code0) v(code1) v(code2) v(code3) v(dbl) v(trim0) v(trim1) v(trim2)

@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=vss}
 T {decap on the switched rail, about 300 fF, for the same reason} 40 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -150 0 0 {name=MPA
 l=0.13u
-w=3.72u
+w=4.32u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -57,7 +57,7 @@ C {lab_pin.sym} 320 180 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 320 150 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=MPB
 l=0.13u
-w=3.72u
+w=4.32u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -82,7 +82,7 @@ C {lab_pin.sym} 620 180 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 620 150 0 0 {name=l24 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -150 0 0 {name=MPD
 l=0.13u
-w=3.72u
+w=4.32u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -111,5 +111,5 @@ C {opin.sym} -300 -240 0 0 {name=p3 lab=out_b}
 C {ipin.sym} -300 -210 0 0 {name=p4 lab=en_b}
 C {iopin.sym} -300 -180 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 -150 0 0 {name=p6 lab=vss}
-T {P at 1.26 times N, where a 50% clk_out from lamina_outbuf reads within 2.2 mV of 50% at every corner.
+T {P at 1.46 times N, where a 50% clk_out from lamina_outbuf reads within about 1.3 mV of 50% at every corner.
 The pulse widths that A and B pass follow the clk_out edge, so the ratio must be checked when the output stage changes} 340 100 0 0 0.2 0.2 {}

@@ -6,7 +6,7 @@ S {}
 E {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP1
 l=0.13u
-w=1.2u
+w=2.0u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -16,10 +16,10 @@ C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=n1}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=vdd}
-T {small first stage, light load on the mux output} 50 -120 0 0 0.2 0.2 {}
+T {first stage straight on the doubler's output NAND} 50 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN1
 l=0.13u
-w=0.8u
+w=1.2u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 130 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MP2
 l=0.13u
-w=3u
+w=4.6u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -44,7 +44,7 @@ C {lab_pin.sym} 420 -100 0 0 {name=l12 lab=vdd}
 T {P near twice N for a clean rise into the last stage} 450 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MN2
 l=0.13u
-w=1.6u
+w=2.8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -56,7 +56,7 @@ C {lab_pin.sym} 420 130 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 420 100 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MP3
 l=0.13u
-w=7.2u
+w=10.4u
 ng=6
 m=1
 model=sg13_lv_pmos
@@ -66,10 +66,10 @@ C {lab_pin.sym} 820 -130 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 780 -100 0 0 {name=l18 lab=n2}
 C {lab_pin.sym} 820 -70 0 0 {name=l19 lab=out}
 C {lab_pin.sym} 820 -100 0 0 {name=l20 lab=vdd}
-T {last stage for 50 fF, about 2.5 times the previous one} 850 -120 0 0 0.2 0.2 {}
+T {last stage for 50 fF; every node settles at the top code, with about 2.3 per stage} 850 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MN3
 l=0.13u
-w=4.8u
+w=6.4u
 ng=6
 m=1
 model=sg13_lv_nmos

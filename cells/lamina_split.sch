@@ -56,7 +56,7 @@ C {lab_pin.sym} 420 -120 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 420 -150 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MP3
 l=0.13u
-w=1.11u
+w=0.9u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -66,10 +66,10 @@ C {lab_pin.sym} 20 70 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 100 0 0 {name=l18 lab=in}
 C {lab_pin.sym} 20 130 0 0 {name=l19 lab=c}
 C {lab_pin.sym} 20 100 0 0 {name=l20 lab=vdd}
-T {one stage against two: width set so that both kinds of doubled cycle match at tt} 50 80 0 0 0.2 0.2 {}
+T {one stage against two; width set so that both kinds of doubled cycle match at code 0 and code 8} 50 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MN3
 l=0.13u
-w=0.74u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -213,28 +213,96 @@ revised plan through by hand. Its findings changed the core into the form descri
        Their P to N ratio was raised so that the widening cancels.
      - detect: offset_mv and offset_pct at every corner
 
-The fixes above are built. Their status on the schematic follows, with figures from the
-whole sign-off run recorded in the README unless a note is named.
+The fixes above were built and their status was measured on the whole sign-off run at f177314.
+Codes 0 and 1 still lost pulses (D1), the narrowest pulse across a change of dbl was 36 ps (D2),
+and the two kinds of cycle split by 6.4% even without mismatch. The doubled path was then
+revised and reviewed again, below. The lines that follow give the status after that revision.
 
-- D1: codes 2 to 15 are whole at every corner, but codes 0 and 1 still lose pulses, because the
-  ring's top code came out at 2.35 GHz at typical and the doubled-rate nodes do not settle in
-  106 ps. Open, with the topology questioned in doc/failures/macro-topology.md.
-- D2: the narrowest clk_out pulse of the top bench is 36.0 ps at typical, 115.7 ps and 34.9 ps at
-  the slow corners and 44.0 ps at ff_1p32V_m20C, and 10.8 ps in one sample. The flop, its clock
-  gate and the select inverters take about 384 ps against a window of 236 ps at code 0
-  (doc/failures/out-select-window.md). Open.
-- D3: on benches/core.sp at code 8 of each corner, the trim steps are 1.0% to 1.9% over the
-  trim range and 1.2% to 1.5% where the duty crosses 50%, except 1.53% for one kind at
-  ss_1p08V_m20C.
+- D1: every code is whole at every corner. Every node from the doubler to clk_out swings to
+  within 5% of each rail at code 0 (benches/doubler.sp), but several edges exceed half the
+  doubled half-period by up to 7 ps at typical (E3).
+- D2: replaced by the select on the tracking tap (E1).
+- D3: the trim steps on the duty bench at code 8 are 1.0% to 3.3% over the range and 1.5% to
+  1.9% where the duty crosses 50% (duty: the eight trim duties per corner).
 - D4: met by construction; doc/stage-loads.md gives the node loads.
-- D5: the macro draws 1.90 mW at typical, code 0 doubled (sweep: power_mw; split in
-  doc/power-split.md).
-- D6: on benches/doubler.sp at the ring's own code 0 and code 8 frequencies, the doubled path's
-  mean offset moves 4.4 ps between the two codes at typical, 0.6 and 1.6 ps at the slow corners
-  and 3.4 ps at ff_1p32V_m20C, within budget. At code 0 the nodes do not settle (D1), so the
-  figure there carries that error too.
-- D7: the duty step between codes 7 and 8 reads -0.13% to +0.10% over the eight samples and
-  -0.18% to +0.01% at the four corners in the top bench, within 0.5%.
-- D8: the detector's offset is within 0.2% of duty at every corner (detect: offset_pct, +0.16%,
-  -0.15%, +0.20% and +0.15%). Over the eight samples the
-  comparator's own offset is about 5 mV sigma against 3 mV (doc/failures/det-comparator-mismatch.md).
+- D5: see E6.
+- D6: the mean duty after trim moves by at most 1% between code 0 and code 8 at any corner
+  (duty: duty_trimmed per code), after the fill on the tracking output was removed
+  (doc/failures/core-tap-threshold.md).
+- D7: the duty step between codes 7 and 8 is printed by the top bench for every sample.
+- D8: the detector's offset is printed by the detect bench at every corner. The comparator's own
+  offset is about 5 mV sigma against 3 mV (doc/failures/det-comparator-mismatch.md).
+
+Review of the select-gated doubler
+----------------------------------
+
+The revision keeps the NAND2 doubler and the phase splitters and changes three things. The ring
+taps and the tracking tap are one NAND2 cell (lamina_tap) whose threshold sets the ring clock's
+duty at the doubler. Ring mode is chosen by holding the tracking tap's output high with the
+retimed select, so both modes pass the same gates and there is no transmission-gate mux. The
+doubler gives a XNOR b into a three-stage taper. Reviewers with only the specification, the plan
+and the revision worked cases through it by hand, from the kit's Liberty tables and calibration
+figures. Their figures are estimates, and the last column names what measures each case now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - sel acts on the tracking tap only while trk_clk is high, so it must change while trk_clk
+       is low. From the rising edge of trk_clk, the clock gate, flop and kit latch take about as
+       long as a whole ring period at the top codes (reviewers' estimate 176 to 241 ps from the
+       falling edge against a low phase of 139 ps at ff code 0).
+     - high
+     - The kit latch (210 ps from its gate to sel at tt) was replaced by two kit tri-state
+       inverters and an inverter, clocked by the gated clock. At code 0 sel still lands 37 ps
+       into the high phase at tt and about 45 ps at ff, and the tap's own delay absorbs most of
+       it. Open: listed in signoff/pending (select_window).
+     - top: min_pulse_ps; a probe of the macro at code 0 with dbl changing both ways;
+       benches/pulsewidth.sp
+   * - E2
+     - dbl is asynchronous to the ring and reaches the clock gate's enable and the flop's input
+       directly, so a change inside their aperture can leave the flop metastable and sel late.
+     - medium
+     - None yet. dbl changes only at the end of the search and at a band change, and a late
+       sel costs one short pulse. Open: listed in signoff/pending (select_window).
+     - none
+   * - E3
+     - The doubled-rate path does not settle fully at code 0. Moving the trim shows that the taper
+       multiplies a duty error at its input by 1.6 to 2 there, and the edges exceed half the
+       doubled half-period (55 ps at tt).
+     - medium
+     - A four-stage taper was tried and gave the same gain at 0.1 to 0.15 mW more, so the taper
+       has three stages. The error that reaches the taper at code 0 is kept small instead, by the
+       tap threshold and the splitter (E5).
+     - duty: duty_trimmed at every corner; top: duty_mismatch; benches/doubler.sp
+   * - E4
+     - The mismatch row has little margin. The best centred seed reads 46.0% at code 0 before the
+       trim's quantisation and the detector's offset are counted.
+     - high
+     - Open. The row is measured with the comparator's own search on all sixteen codes.
+     - top: duty_mismatch over eight samples
+   * - E5
+     - The tap threshold was set from ring_clk alone, while the split also depends on the tracking
+       tap's crossing on trk_clk, whose edge differs.
+     - medium
+     - The tap, the splitter's complement inverter and the second tracking stage's pull-up were
+       set on the two kinds at clk_out, at codes 0 and 8 of every corner.
+     - duty and top at every corner; doc/failures/core-tap-threshold.md
+   * - E6
+     - Power margin: the parts add up to about 1.87 mW against 2 mW, and the clock gate's inverters
+       run at the ring rate whatever its enable.
+     - low
+     - Measured: the macro draws 1.83 mW at typical, code 0 doubled, with the select's clock
+       gated.
+     - sweep: power_mw; doc/power-split.md
+
+The specification's text names a transmission-gate mux for the choice of mode. The revision has
+none, because the mux output was the slowest node of the doubled path (doc/failures/dbl-mismatch-split.md)
+and gating the tracking tap makes both modes pass the same gates. This change of the customer's
+structure is listed in signoff/pending (tg_mux) until it is accepted.

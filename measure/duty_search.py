@@ -15,8 +15,8 @@ import waveform as wf
 CODE_PINS = ["code0", "code1", "code2", "code3"]
 TRIM_PINS = ["trim0", "trim1", "trim2"]
 SEARCH_CODE = 8
-LEAD, DWELL = 3e-9, 5e-9
-SETTLE = 1.5e-9
+LEAD, DWELL = 3e-9, 8e-9
+SETTLE = 2.5e-9
 SHORTEST_WINDOW = 1.0e-9
 
 

@@ -8,6 +8,8 @@ import waveform as wf
 
 CODE_PINS = ["code0", "code1", "code2", "code3"]
 SETTLE = 1.0e-9
+# The first doubled window follows a change of mode and a jump from code 15 to code 0 at once.
+SETTLE_AFTER_MODE_CHANGE = 2.5e-9
 SHORTEST_WINDOW = 1.0e-9
 
 
@@ -36,7 +38,8 @@ def measure(columns, vdd):
     frequency = {}
     duty = {}
     broken = []
-    for (mode, code), (start, end) in table.items():
+    for (mode, code), (window_start, end) in table.items():
+        start = window_start + (SETTLE_AFTER_MODE_CHANGE - SETTLE if (mode, code) == (1, 0) else 0.0)
         if mode == 0:
             try:
                 frequency[mode, code] = wf.frequency(wf.cycles(rising, falling, start + SETTLE, end))

@@ -10,7 +10,7 @@ import waveform as wf
 
 CODE_PINS = ["code0", "code1", "code2", "code3"]
 TRIM_PINS = ["trim0", "trim1", "trim2"]
-SETTLE = 1.5e-9
+SETTLE = 2.5e-9
 SHORTEST_WINDOW = 1.0e-9
 STEADY_CYCLES = 8
 STEADY_SPREAD = 0.10

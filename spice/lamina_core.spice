@@ -1,11 +1,15 @@
 .include $ROOT/spice/lamina_ring.spice
 .include $ROOT/spice/lamina_track.spice
 .include $ROOT/spice/lamina_doubler.spice
+.include $ROOT/spice/lamina_select.spice
 
-.subckt lamina_core b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th ring_path dbl_clk retime_clk vdd vss
+.subckt lamina_core b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th dbl dbl_clk vdd vss
 xring b0 b1 b2 b3 bb0 bb1 bb2 bb3 n3 ring_clk vdd vss lamina_ring
-xtrack n3 b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th trk_tap vdd vss lamina_track
-xdoubler ring_clk trk_tap ring_path dbl_clk retime_clk vdd vss lamina_doubler
+xtrack n3 b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th sel trk_clk trk_tap vdd vss lamina_track
+xdoubler ring_clk trk_tap dbl_clk vdd vss lamina_doubler
+
+* SELECT RETIMING
+xselect trk_clk dbl sel vdd vss lamina_select
 
 * WIRE LOAD ESTIMATE
 cwr ring_clk vss 2f

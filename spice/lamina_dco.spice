@@ -1,5 +1,3 @@
-.include $ROOT/spice/lamina_output.spice
-
 .subckt lamina_dco code0 code1 code2 code3 dbl trim0 trim1 trim2 det_en clk_ref clk_out cmp vdd vss
 
 * CODE DRIVERS
@@ -22,8 +20,9 @@ xtrim2 t2 trim2 vdd vss sg13g2_buf_1
 xhalf th det_en vdd vss sg13g2_inv_1
 
 * CORE AND OUTPUT
-xcore b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th ring_path dbl_clk retime_clk vdd vss lamina_core
-xoutput ring_path dbl_clk retime_clk dbl clk_out vdd vss lamina_output
+xdblbuf dbl_buf dbl vdd vss sg13g2_buf_1
+xcore b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th dbl_buf dbl_clk vdd vss lamina_core
+xout dbl_clk clk_out vdd vss lamina_outbuf
 
 * DETECTOR
 xdet clk_out clk_ref det_en cmp vdd vss lamina_detector

@@ -11,9 +11,10 @@ xdum1 n1 dum1 vss vss vss vss vdd vdd vdd vdd vdd vss lamina_vdi
 xdum2 n2 dum2 vss vss vss vss vdd vdd vdd vdd vdd vss lamina_vdi
 
 * TAPS
-xtap1 tap1 n1 vdd vss sg13g2_inv_1
-xtap2 tap2 n2 vdd vss sg13g2_inv_1
-xtap3 ring_clk n3 vdd vss sg13g2_inv_1
+* The same NAND2 as the tracking tap, enabled, so both paths see one gate and one load.
+xtap1 n1 vdd tap1 vdd vss lamina_tap
+xtap2 n2 vdd tap2 vdd vss lamina_tap
+xtap3 n3 vdd ring_clk vdd vss lamina_tap
 
 * WIRE LOAD ESTIMATE
 cw1 n1 vss 3f

@@ -1,4 +1,4 @@
-.subckt lamina_track n3 b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th trk_tap vdd vss
+.subckt lamina_track n3 b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th sel trk_clk trk_tap vdd vss
 
 * TRIM COMPLEMENTS
 xit0 t0b t0 vdd vss sg13g2_inv_1
@@ -10,7 +10,8 @@ xith thb th vdd vss sg13g2_inv_1
 xtrk n3 trk_mid trk_clk b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th t0b t1b t2b thb vdd vss lamina_vdi_track
 
 * TAP
-xtapt trk_tap trk_clk vdd vss sg13g2_inv_1
+* With sel low the tap holds trk_tap high, so the doubler passes the ring clock alone.
+xtapt trk_clk sel trk_tap vdd vss lamina_tap
 
 * WIRE LOAD ESTIMATE
 cwm trk_mid vss 2f

@@ -13,6 +13,7 @@ from signals import doubled_edges, square
 
 VDD = 1.2
 DWELL = 5e-9
+TOP_DWELL = 8e-9
 STEP = 5e-12
 
 
@@ -20,10 +21,10 @@ def ring_frequency(code):
     return 2.0e9 / (1 + 0.08 * code)
 
 
-def window_edges(start, mode, code, duty_a, duty_b):
+def window_edges(start, mode, code, duty_a, duty_b, dwell=DWELL):
     frequency = ring_frequency(code) * (2 if mode else 1)
     period = 1 / frequency
-    return doubled_edges(start + 0.2e-9, start + DWELL - 0.05e-9, duty_a / 100 * period, period, duty_b / 100 * period, period)
+    return doubled_edges(start + 0.2e-9, start + dwell - 0.05e-9, duty_a / 100 * period, period, duty_b / 100 * period, period)
 
 
 def control_columns(time, schedule, names):
@@ -119,8 +120,8 @@ def top_columns(duty_high_code=None, duties=None):
         schedule.append((start, dict(bits, dbl=1, done=1, rst_n=1)))
         duty = (48.0, 53.2) if code == duty_high_code else (49.5, 50.5)
         duty = (duties or {}).get(code, duty)
-        edges += window_edges(start, 1, code, *duty)
-        start += DWELL
+        edges += window_edges(start, 1, code, *duty, dwell=TOP_DWELL)
+        start += TOP_DWELL
     time, clock = square(edges, start - STEP, VDD, step=STEP)
     columns = {"time": time, "v(clk_out)": clock}
     names = ["code0", "code1", "code2", "code3", "dbl", "done", "rst_n"]
@@ -154,8 +155,8 @@ def test_top_duty_step_at_the_top_bank_bit(seven, eight, step):
 def top_columns_dead_at(code):
     """top_columns with clk_out held low over one doubled code's window."""
     columns = top_columns()
-    start = 60e-9 + code * DWELL
-    columns["v(clk_out)"] = [0.0 if start <= moment < start + DWELL else value for moment, value in zip(columns["time"], columns["v(clk_out)"])]
+    start = 60e-9 + code * TOP_DWELL
+    columns["v(clk_out)"] = [0.0 if start <= moment < start + TOP_DWELL else value for moment, value in zip(columns["time"], columns["v(clk_out)"])]
     return columns
 
 

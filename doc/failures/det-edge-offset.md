@@ -41,6 +41,9 @@ The slopes at the slow corners are low because the filters have not settled 20 n
 
 The ratio holds only for the clk_out edge that it was tuned on. A change of 15 fF to 20 fF in the clk_out load, or a change to the last stage of lamina_outbuf, moves the offset by 3 mV to 6 mV at the slow corners, so the detect bench must be run again whenever the output stage changes.
 
+## After the three-stage output buffer
+The output buffer became three stages ending in 10.4/6.4 um, and the clk_out edge at tt fell from about 77 ps to 48 ps. With P at 3.72 um the detect bench then read +5.0 mV (0.47%) at tt, +5.8 mV (0.88%) at ss_1p08V_m20C, +6.6 mV (1.07%) at ss_1p08V_85C and +3.8 mV (0.29%) at ff_1p32V_m20C. From the slopes in the table above, P went to 4.32 um, and the offset now reads +0.79 mV (0.07%), -0.75 mV (-0.11%), +0.07 mV (0.01%) and +0.78 mV (0.06%) at the same corners.
+
 ## Runs
 
 The table by P comes from a scratch static bench at 1.8 GHz, with one lamina_outbuf and one detector for each variant. The source is solved for 50% at clk_out and the comparator clock is stopped, and the filter difference is averaged over 18 periods. The table by corner comes from the detect bench in signoff/lamina.toml, with the offset averaged over the last clk_out period before the decision at 60 ns. Both are from the schematic.

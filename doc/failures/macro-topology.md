@@ -20,5 +20,15 @@ None reached the edge, power and split budgets together, so we take the topology
 - Trim the split of the kinds at power-up like the mean, with separate pull-up and pull-down trim legs and a detector that compares the two kinds.
 - A doubler in which both kinds pass through the same devices.
 
+## What was done
+The first candidate was built, with a change the notes above had missed. Without mismatch, the
+6.4% split at codes 2 to 15 came from the ring tap's threshold and not from the doubled path
+(doc/failures/core-tap-threshold.md). The taps became one NAND2 cell, the tracking tap's second
+input became the mode select, and the TG mux, its input inverters and the two XOR copies were
+removed. The doubler now drives a three-stage taper. With these changes every code is whole at
+every corner and the nominal rows are met on the schematic (README, Results). The split under
+mismatch remains, and doc/design_review.rst (review of the select-gated doubler) lists what is
+still open.
+
 ## Runs
 top at tt_1p20V_27C with eight samples (build/signoff/dev_me.sim.top), sweep at three corners (build/signoff/drv_tt, drv_ss, uic_ss), benches/doubler.sp and benches/core.sp with eight samples at tt_1p20V_27C, all from the schematic.
