@@ -218,20 +218,26 @@ Codes 0 and 1 still lost pulses (D1), the narrowest pulse across a change of dbl
 and the two kinds of cycle split by 6.4% even without mismatch. The doubled path was then
 revised and reviewed again, below. The lines that follow give the status after that revision.
 
-- D1: every code is whole at every corner. Every node from the doubler to clk_out swings to
-  within 5% of each rail at code 0 (benches/doubler.sp), but several edges exceed half the
-  doubled half-period by up to 7 ps at typical (E3).
+- D1: every code is whole in both modes at every corner (sweep). Every node from the doubler to
+  clk_out swings to within 5% of each rail at code 0 of typical (benches/doubler.sp) and at the
+  four crossings (doc/crossings.md), but five edges exceed half the doubled half-period at
+  typical by up to 8 ps (x2 rises in 62.5 ps against 55 ps), see E3.
 - D2: replaced by the select on the tracking tap (E1).
-- D3: the trim steps on the duty bench at code 8 are 1.0% to 3.3% over the range and 1.5% to
-  1.9% where the duty crosses 50% (duty: the eight trim duties per corner).
+- D3: on the duty bench at code 8 the worst kind steps by 1.0% to 3.6% over the trim range, and
+  by 1.65% to 2.0% where it crosses 50%, above the 1.5% aim. The duty after trim still lies
+  within 1.5% of 50% at every corner.
 - D4: met by construction; doc/stage-loads.md gives the node loads.
 - D5: see E6.
-- D6: the mean duty after trim moves by at most 1% between code 0 and code 8 at any corner
-  (duty: duty_trimmed per code), after the fill on the tracking output was removed
-  (doc/failures/core-tap-threshold.md).
-- D7: the duty step between codes 7 and 8 is printed by the top bench for every sample.
-- D8: the detector's offset is printed by the detect bench at every corner. The comparator's own
-  offset is about 5 mV sigma against 3 mV (doc/failures/det-comparator-mismatch.md).
+- D6: after trim the duty moves by at most 0.8% between code 0 and code 8 at any corner (duty
+  bench per code), after the fill on the tracking output was removed
+  (doc/failures/core-tap-threshold.md). benches/doubler.sp reads a mean offset of -2.8 ps at
+  typical code 0 from its ideal sources.
+- D7: the duty step between codes 7 and 8 reads -0.22% to +0.10% over the eight samples (top:
+  duty_step_7_8).
+- D8: the detector's offset reads +0.07%, -0.11%, +0.01% and +0.06% of duty at the four corners
+  (detect: offset_pct), after inverters A and B were retuned to the new clk_out edge
+  (doc/failures/det-edge-offset.md). The comparator's own offset is about 5 mV sigma against
+  3 mV (doc/failures/det-comparator-mismatch.md).
 
 Review of the select-gated doubler
 ----------------------------------
@@ -285,7 +291,8 @@ figures. Their figures are estimates, and the last column names what measures ea
      - The mismatch row has little margin. The best centred seed reads 46.0% at code 0 before the
        trim's quantisation and the detector's offset are counted.
      - high
-     - Open. The row is measured with the comparator's own search on all sixteen codes.
+     - Open. With the comparator's own search on all sixteen codes, five samples hold 46% to 54%;
+       samples 4, 6 and 8 read 55.1%, 45.8% and 54.4%, all at code 0.
      - top: duty_mismatch over eight samples
    * - E5
      - The tap threshold was set from ring_clk alone, while the split also depends on the tracking
@@ -298,7 +305,7 @@ figures. Their figures are estimates, and the last column names what measures ea
      - Power margin: the parts add up to about 1.87 mW against 2 mW, and the clock gate's inverters
        run at the ring rate whatever its enable.
      - low
-     - Measured: the macro draws 1.83 mW at typical, code 0 doubled, with the select's clock
+     - Measured: the macro draws 1.84 mW at typical, code 0 doubled, with the select's clock
        gated.
      - sweep: power_mw; doc/power-split.md
 

@@ -24,28 +24,30 @@ Every ring node and the tracking output are tapped by the same NAND2 cell. Its t
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), made by the whole sign-off run of `.ci/run` on a clean clone of commit f177314 (`signoff run signoff/lamina.toml`, runs in `build/signoff/lamina/spec`); the later commits change only documents, comments, reasons and rows with no colon in `signoff/pending`, and one helper of the tests. That run took 56 minutes on 8 cores against an aim of 25 (42 minutes for the rows, of which the 13 top runs take most, then 14 for the planted faults, whose top run starts only after the rows), and ended with SIGNOFF OPEN.
+Every figure below comes from the schematic (no layout is drawn yet), made by the whole sign-off run of `.ci/run` on a clean clone of commit 13b4541 (`signoff run signoff/lamina.toml`, runs in `build/signoff/lamina/spec`); the later commits change only documents and the reasons in `signoff/pending`. That run took 58 minutes on 8 cores against an aim of 25 (45 minutes for the rows, then 13 for the planted faults), and ended with SIGNOFF OPEN.
 
 | Row | Limit | Typical | Other corners | Status |
 |---|---|---|---|---|
-| dbl_top_slow | at least 2.4 GHz at the slow corners | | 2.62 GHz (ss, -20 C), 2.62 GHz (ss, 85 C) | met |
-| ring_range | at least 2.1 | 2.98 | 2.65, 2.76, 3.20 (ff) | met |
+| dbl_top_slow | at least 2.4 GHz at the slow corners | | 2.79 GHz (ss, -20 C), 2.82 GHz (ss, 85 C) | met |
+| ring_range | at least 2.1 | 3.07 | 2.52, 2.66, 3.18 (ff) | met |
 | ring_monotonic | 0 reversals | 0 | 0, 0, 0 | met |
-| dbl_monotonic | 0 reversals | 0 | 1, 1, 0 | missed |
-| power | at most 2 mW, typical | 1.90 mW | | met |
-| duty_trimmed | 47% to 53% | 74.5% | 71.5%, 72.4%, 72.0% | missed |
-| duty_untrimmed | printed | 88.7% | 71.5%, 72.4%, 45.4% | printed |
-| duty_mismatch | 46% to 54%, 8 samples | 44.8% to 74.4% | | missed |
+| dbl_monotonic | 0 reversals | 0 | 0, 0, 0 | met |
+| power | at most 2 mW, typical | 1.84 mW | | met |
+| duty_trimmed | 47% to 53% | 48.9% | 51.5%, 48.4%, 49.0% | met |
+| duty_untrimmed | printed | 45.7% | 44.9%, 46.0%, 45.7% | printed |
+| duty_mismatch | 46% to 54%, 8 samples | 45.8% to 55.1% | | missed |
 | detector_sign | 0 wrong decisions | 0 | 0, 0, 0 | met |
-| function_typical | 46% to 54% | 75.4% | | missed |
-| function | 46% to 54% | 75.4% | 73.1%, 74.1%, 72.1% | missed |
-| startup | at most 20 ns | 2.1 ns | 9.9 ns, 9.0 ns, 1.8 ns | met |
+| function_typical | 46% to 54% | 49.0% | | met |
+| function | 46% to 54% | 49.0% | 51.1%, 48.4%, 49.0% | met |
+| startup | at most 20 ns | 2.8 ns | 9.9 ns, 11.4 ns, 1.7 ns | met |
 | model_frequency, search_code, search_time | | | | not built |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_routed | | | | not built |
 
 The other corners are ss_1p08V_m20C, ss_1p08V_85C and ff_1p32V_m20C, in that order. A worst duty is the value farthest from 50%, with its sign.
 
-In the sweep, codes 2 to 15 are whole at every corner (the doubled frequency is twice the ring's). At the slow corners the top bench's 5 ns dwell leaves fewer than two cycles of each kind at the slowest codes (11 to 15), so it reads their duty as the share of the window that is high and says so in its output; a longer dwell is listed in `signoff/pending`. After the power-up search (9 reference cycles, trim code 3) the top bench reads 53.5% to 56.8% on them at typical. Codes 0 and 1 lose pulses at every corner because the ring's top code runs at 2.37 GHz at typical. The doubled-rate nodes of the NAND2 doubler and the TG mux do not settle within its 106 ps half-period, and over the eight samples the two kinds of doubled cycle split by several percent. doc/failures/macro-topology.md gives the causes, the thirteen recorded sizing attempts and the candidate changes of topology. The detector's own offset is within 0.2% of duty at every corner (detect: offset_pct), and the duty step between codes 7 and 8 stays within -0.13% and +0.10% over the eight samples (top: duty_step_7_8). `signoff/pending` lists every open row and part with its reason, and `make check` prints it.
+Every code is whole in both modes at every corner, and the doubled top code runs at 4.54 GHz at typical and 6.93 GHz at ff_1p32V_m20C. After the best trim at code 8 the duty bench holds all 16 codes within 48.9% to 49.4% at typical, 50.6% to 51.5% at ss_1p08V_m20C, 48.4% to 49.4% at ss_1p08V_85C and 49.0% to 50.3% at ff_1p32V_m20C. After the power-up search (9 reference cycles) the top bench reads 49.0% to 49.5% over the 16 codes at typical with trim code 3. The detector's own offset is within 0.11% of duty at every corner (detect: offset_pct), and the duty step between codes 7 and 8 stays within -0.22% and +0.10% over the eight samples (top: duty_step_7_8).
+
+Over the eight mismatch samples, five hold every code within 46% to 54%. Samples 4, 6 and 8 read 55.1%, 45.8% and 54.4%, all at code 0, where a time offset between the ring and tracking paths returns after the ratio trim and the output buffer multiplies it (doc/design_review.rst, E3 and E4). The narrowest clk_out pulse of the top bench is 97.7 ps at typical, 156.9 ps and 156.4 ps at the slow corners, 62.1 ps at ff_1p32V_m20C and at least 80.8 ps in seven samples; in sample 4 it is a 41.5 ps pulse during start-up, before the trim logic's outputs are valid. At ff_1p32V_m20C the change to doubled mode at the hand-over cuts one pulse short of the 70 ps steady pulse, because the select lands after its window at the top codes (doc/failures/out-select-latch.md). `signoff/pending` lists every open row and part with its reason, and `make check` prints it.
 
 ## Tools
 
