@@ -292,7 +292,8 @@ figures. Their figures are estimates, and the last column names what measures ea
        trim's quantisation and the detector's offset are counted.
      - high
      - Open. With the comparator's own search on all sixteen codes, five samples hold 46% to 54%;
-       samples 4, 6 and 8 read 55.1%, 45.8% and 54.4%, all at code 0.
+       samples 4, 6 and 8 read 55.1%, 45.8% and 54.4%, all at code 0. Larger taps and wider
+       splitters did not narrow the spread (doc/failures/mismatch-select-gated.md).
      - top: duty_mismatch over eight samples
    * - E5
      - The tap threshold was set from ring_clk alone, while the split also depends on the tracking
