@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=n1}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=vdd}
-T {first stage straight on the doubler's output NAND} 50 -120 0 0 0.2 0.2 {}
+T {first stage light on the doubler's output NAND, P at 1.67 times N for equal edges} 50 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN1
 l=0.13u
 w=1.2u

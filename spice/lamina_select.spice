@@ -9,8 +9,9 @@ xflop sel_next sel_next_b gclk dbl vdd vdd vss sg13g2_dfrbp_1
 
 * SELECT LATCH
 * sel reaches the tracking tap only while trk_clk is high, so it may change only while trk_clk
-* is low. The latch is open while the gated clock is low and drives sel through two gates; the
-* kit's latch took 210 ps from its gate to sel at tt and landed past the next rising edge.
+* is low. The latch is open while the gated clock is low and drives sel through two gates,
+* because the kit's latch took 210 ps from its gate to sel at tt. At the top codes sel still
+* lands up to about 50 ps after trk_clk rises, and the tap's own delay absorbs most of that.
 xgclk_b gclk_b gclk vdd vss sg13g2_inv_1
 xpass hold sel_next gclk vdd vss sg13g2_einvn_2
 xkeep hold sel gclk_b vdd vss sg13g2_einvn_2
