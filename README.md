@@ -24,7 +24,7 @@ Every ring node and the tracking output are tapped by the same NAND2 cell. Its t
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), made by the whole sign-off run of `.ci/run` on a clean clone of commit 13b4541 (`signoff run signoff/lamina.toml`, runs in `build/signoff/lamina/spec`); the later commits change only documents and the reasons in `signoff/pending`. That run took 58 minutes on 8 cores against an aim of 25 (45 minutes for the rows, then 13 for the planted faults), and ended with SIGNOFF OPEN.
+Every figure below comes from the schematic (no layout is drawn yet), made by the whole sign-off run of `.ci/run` on a clean clone of commit 695c1f1 (`signoff run signoff/lamina.toml`, runs in `build/signoff/lamina/spec`); the later commits change only documents. That run took 58 minutes on 8 cores against an aim of 25 (46 minutes for the rows, then 13 for the planted faults), and ended with SIGNOFF OPEN. An earlier run at 13b4541, before two comments changed, gave the same figures.
 
 | Row | Limit | Typical | Other corners | Status |
 |---|---|---|---|---|
