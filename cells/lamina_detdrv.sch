@@ -111,5 +111,5 @@ C {opin.sym} -300 -240 0 0 {name=p3 lab=out_b}
 C {ipin.sym} -300 -210 0 0 {name=p4 lab=en_b}
 C {iopin.sym} -300 -180 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 -150 0 0 {name=p6 lab=vss}
-T {P at 1.46 times N, where a 50% clk_out from lamina_outbuf reads within about 1.3 mV of 50% at every corner.
+T {P at 1.46 times N, where a 50% clk_out from lamina_outbuf reads within 0.8 mV of 50% at every corner on the detect bench.
 The pulse widths that A and B pass follow the clk_out edge, so the ratio must be checked when the output stage changes} 340 100 0 0 0.2 0.2 {}

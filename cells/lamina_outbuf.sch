@@ -41,7 +41,7 @@ C {lab_pin.sym} 420 -130 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 380 -100 0 0 {name=l10 lab=n1}
 C {lab_pin.sym} 420 -70 0 0 {name=l11 lab=n2}
 C {lab_pin.sym} 420 -100 0 0 {name=l12 lab=vdd}
-T {P near twice N for a clean rise into the last stage} 450 -120 0 0 0.2 0.2 {}
+T {about 2.3 times the first stage, P at 1.64 times N} 450 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MN2
 l=0.13u
 w=2.8u

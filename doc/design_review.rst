@@ -266,9 +266,9 @@ figures. Their figures are estimates, and the last column names what measures ea
        falling edge against a low phase of 139 ps at ff code 0).
      - high
      - The kit latch (210 ps from its gate to sel at tt) was replaced by two kit tri-state
-       inverters and an inverter, clocked by the gated clock. At code 0 sel still lands 37 ps
-       into the high phase at tt and about 45 ps at ff, and the tap's own delay absorbs most of
-       it. Open: listed in signoff/pending (select_window).
+       inverters and an inverter, clocked by the gated clock. At code 0 sel still lands 22 to 40 ps
+       into the high phase at tt, 19 to 29 ps at ff and 25 to 52 ps at ss_1p08V_m20C, and the
+       tap's own delay absorbs most of it. Open: listed in signoff/pending (select_window).
      - top: min_pulse_ps; a probe of the macro at code 0 with dbl changing both ways;
        benches/pulsewidth.sp
    * - E2

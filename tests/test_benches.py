@@ -86,6 +86,30 @@ def test_sweep_dead_doubled_window_counts_as_a_reversal():
     assert len(broken) == 1 and broken[0].startswith("doubled code 0")
 
 
+def sweep_columns_slow_start(mode, code, length, period=0.8e-9):
+    """sweep_columns whose clk_out runs at a slower rate over the first part of one window."""
+    columns = sweep_columns()
+    start = (16 * mode + code) * DWELL
+
+    def slow(moment):
+        return VDD if (moment - start) % period < period / 2 else 0.0
+    columns["v(clk_out)"] = [slow(moment) if start <= moment < start + length else value for moment, value in zip(columns["time"], columns["v(clk_out)"])]
+    return columns
+
+
+def test_sweep_waits_out_the_mode_change():
+    figures, _, doubled, duty, broken = sweep.measure(sweep_columns_slow_start(1, 0, 2.0e-9), VDD)
+    assert broken == []
+    assert doubled[0] == pytest.approx(2 * ring_frequency(0), rel=2e-3)
+    assert abs(duty[0] - 50.0) == pytest.approx(1.0, abs=0.1)
+    assert figures["dbl_reversals"] == 0
+
+
+def test_sweep_counts_a_slow_start_at_other_codes():
+    _, _, doubled, _, _ = sweep.measure(sweep_columns_slow_start(1, 1, 2.0e-9), VDD)
+    assert doubled[1] < 0.98 * 2 * ring_frequency(1)
+
+
 def test_sweep_dead_ring_window_fails():
     columns = sweep_columns()
     time = columns["time"]

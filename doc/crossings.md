@@ -22,6 +22,6 @@ The benches run at their defaults. stage and core hold code 8 with trim 4. bench
 
 ## Findings
 
-- The ring, the tracking chain and the detector work at every crossing. The detector decides right with its offset within 0.11% of duty, and the tracking output's fixed share lies within 0.012 of the ring node's, inside the 2% budget.
+- The ring, the tracking chain and the detector work at every crossing. The detector decides right with its offset within 0.11% of duty. The stage bench of this run did not yet carry the select's clock gate on trk_clk, so its output share leaves out about 6 fF; with it, the output sits about 0.044 above the ring node at tt_1p20V_27C (doc/stage-loads.md).
 - Every node after the doubler reaches both rails at every crossing. At ff_1p32V_m20C_wcs the rising edges of the first NAND level, the doubler output and the first two buffer nodes take 40 ps to 44 ps against a limit of 35 ps, half the doubled half-period there. This is the same shortfall as at the sign-off corners (doc/design_review.rst, E3), so it stands in signoff/pending (corner_crossings). ff_1p32V_m20C_wcs is the worst case for the doubled path, because fast MOS makes the ring fast while slow wiring capacitance loads the doubled-rate nodes.
 - At ss_1p08V_85C_bcs the slowest edge equals its limit.

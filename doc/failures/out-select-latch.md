@@ -12,7 +12,7 @@ From a rising edge of trk_clk the gated clock rose after 122 ps, the flop's outp
 | 1 | kit latch clocked by trk_clk itself | sel 57 ps late at tt; its clock pin on trk_clk moved the tracking delay |
 | 2 | latch of two kit tri-state inverters clocked from trk_clk through two inverters, clock gate on the same clock | the flop's output arrived 397 ps after the edge, sel 105 ps late at tt |
 | 3 | the same latch with its pass gate on trk_clk itself | sel inside the window (10 to 48 ps early), but the extra 3.3 um of gate on trk_clk lengthened the tracking delay and the low pulses at code 0 fell to 73 ps at tt |
-| 4 | the same latch clocked by the gated clock, and the clock gate on trk_clk | kept: sel lands 40 ps late at tt, 34 ps at ff and 25 to 52 ps at ss_1p08V_m20C |
+| 4 | the same latch clocked by the gated clock, and the clock gate on trk_clk | kept: sel lands 22 to 40 ps late at tt, 19 to 29 ps at ff and 25 to 52 ps at ss_1p08V_m20C |
 
 With attempt 4, a change of dbl in either direction leaves no pulse shorter than the steady doubled pulses at tt and ss_1p08V_m20C. At ff_1p32V_m20C a change from ring to doubled mode leaves a 62.2 ps low pulse against 70.1 ps in steady operation.
 
