@@ -55,8 +55,8 @@ xring b0 b1 b2 b3 bb0 bb1 bb2 bb3 n3 ring_clk vcore 0 lamina_ring
 xtrack n3 b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th vcore trk_clk trk_tap vcore 0 lamina_track
 
 * SELECT CLOCK
-* The select retiming's clock gate is the other load on trk_clk.
-xgload gload trk_clk 0 vcore 0 sg13g2_lgcp_1
+* The select retiming is the other load on trk_clk.
+xgload trk_clk 0 gload vcore 0 lamina_select
 
 * DOUBLER INPUTS
 * Each tap drives one phase-splitter input and its wire.

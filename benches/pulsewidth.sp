@@ -1,6 +1,5 @@
 lamina select change: narrowest clk_out pulse while dbl toggles at six ring phases
 .include $ROOT/spice/lamina_doubler.spice
-.include $ROOT/spice/lamina_select.spice
 
 * RING FREQUENCY
 .param code = 0

@@ -63,8 +63,8 @@ cwt1 tap1 0 1f
 cwt2 tap2 0 1f
 cwt4 tap4 0 1f
 xtrack n3 b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th vdd trk_clk trk_tap vdd 0 lamina_track
-* The select retiming's clock gate is the other load on trk_clk in the macro.
-xgload gload trk_clk 0 vdd 0 sg13g2_lgcp_1
+* The select retiming is the other load on trk_clk in the macro.
+xgload trk_clk 0 gload vdd 0 lamina_select
 
 * DOUBLER INPUTS
 xsr sr ring_clk vdd 0 sg13g2_inv_2

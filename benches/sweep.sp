@@ -52,8 +52,9 @@ cload clk_out 0 50f
 
 .control
 save v(clk_out) v(code0) v(code1) v(code2) v(code3) v(dbl) i(vmacro)
-* A 4 ps step stopped with 'timestep too small' at 50 ns at typical, so the step stays at 2 ps.
-tran 2p 163n uic
+* A 4 ps step once stopped with 'timestep too small' at 50 ns at typical. A 3 ps step moved no
+* figure by more than 0.1% against 2 ps at typical and ff_1p32V_m20C, in two thirds of the time.
+tran 3p 163n uic
 set wr_singlescale
 set wr_vecnames
 wrdata sweep.dat v(clk_out) v(code0) v(code1) v(code2) v(code3) v(dbl) i(vmacro)

@@ -265,19 +265,19 @@ figures. Their figures are estimates, and the last column names what measures ea
        long as a whole ring period at the top codes (reviewers' estimate 176 to 241 ps from the
        falling edge against a low phase of 139 ps at ff code 0).
      - high
-     - The kit latch (210 ps from its gate to sel at tt) was replaced by two kit tri-state
-       inverters and an inverter, clocked by the gated clock. At code 0 sel still lands 22 to 40 ps
-       into the high phase at tt, 19 to 29 ps at ff and 25 to 52 ps at ss_1p08V_m20C, and the
-       tap's own delay absorbs most of it. Open: listed in signoff/pending (select_window).
-     - top: min_pulse_ps; a probe of the macro at code 0 with dbl changing both ways;
-       benches/pulsewidth.sp
+     - The kit cells were replaced by a leaf cell of our own (lamina_select): three clocked-CMOS
+       latches on trk_clk, the last open while trk_clk is low. At code 0 sel lands 81 ps after
+       the falling edge at ff with 37 ps to spare, 123 ps after it at tt with 64 ps to spare and
+       201 ps after it at ss_1p08V_m20C with 102 ps to spare (doc/failures/out-select-latch.md).
+     - top: min_pulse_ps; benches/pulsewidth.sp
    * - E2
      - dbl is asynchronous to the ring and reaches the clock gate's enable and the flop's input
        directly, so a change inside their aperture can leave the flop metastable and sel late.
      - medium
-     - None yet. dbl changes only at the end of the search and at a band change, and a late
-       sel costs one short pulse. Open: listed in signoff/pending (select_window).
-     - none
+     - The master and slave latches of lamina_select form a flop on the rising edge of trk_clk,
+       so a metastable master has the high phase to resolve before the output latch opens.
+     - benches/pulsewidth.sp changes dbl at six ring phases; a metastable master is not
+       simulated
    * - E3
      - The doubled-rate path does not settle fully at code 0. Moving the trim shows that the taper
        multiplies a duty error at its input by 1.6 to 2 there, and the edges exceed half the
@@ -306,8 +306,8 @@ figures. Their figures are estimates, and the last column names what measures ea
      - Power margin: the parts add up to about 1.87 mW against 2 mW, and the clock gate's inverters
        run at the ring rate whatever its enable.
      - low
-     - Measured: the macro draws 1.84 mW at typical, code 0 doubled, with the select's clock
-       gated.
+     - Measured: the macro draws 1.85 mW at typical, code 0 doubled. The select's latches are
+       not gated and switch at the ring rate in both modes.
      - sweep: power_mw; doc/power-split.md
 
 The specification's text names a transmission-gate mux for the choice of mode. The revision has

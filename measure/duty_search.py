@@ -17,6 +17,7 @@ TRIM_PINS = ["trim0", "trim1", "trim2"]
 SEARCH_CODE = 8
 LEAD, DWELL = 3e-9, 8e-9
 SETTLE = 2.5e-9
+TRAN_STEP = "3p"  # 4p stopped with a step too small at both slow corners
 SHORTEST_WINDOW = 1.0e-9
 
 
@@ -44,7 +45,7 @@ def write_deck(path, template, header, netlist, root, code_levels, trim_levels, 
     if code_count != 1 or trim_count != 1:
         raise wf.MeasureError("benches/duty.sp lacks its level parameters")
     with open(path, "w") as handle:
-        handle.write(f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n.tran 2p {stop:.4g} uic\n.end\n")
+        handle.write(f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n.tran {TRAN_STEP} {stop:.4g} uic\n.end\n")
 
 
 def write_spiceinit(folder):

@@ -1,7 +1,6 @@
 .include $ROOT/spice/lamina_ring.spice
 .include $ROOT/spice/lamina_track.spice
 .include $ROOT/spice/lamina_doubler.spice
-.include $ROOT/spice/lamina_select.spice
 
 .subckt lamina_core b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th dbl dbl_clk vdd vss
 xring b0 b1 b2 b3 bb0 bb1 bb2 bb3 n3 ring_clk vdd vss lamina_ring
@@ -14,4 +13,5 @@ xselect trk_clk dbl sel vdd vss lamina_select
 * WIRE LOAD ESTIMATE
 cwr ring_clk vss 2f
 cwt trk_tap vss 2f
+cws sel vss 1f
 .ends

@@ -13,7 +13,7 @@ from signals import doubled_edges, square
 
 VDD = 1.2
 DWELL = 5e-9
-TOP_DWELL = 8e-9
+TOP_DWELL = 7e-9
 STEP = 5e-12
 
 

@@ -12,7 +12,7 @@ lamina-clock is a hard macro for an all-digital PLL on IHP SG13G2: a 5-bit digit
    ring_clk = NAND(n3, 1)          -> splitter -> a, a_b
    trk_tap  = NAND(trk_clk, sel)   -> splitter -> b, b_b      (lamina_tap, the same cell)
    dbl_clk  = a XNOR b = NAND(NAND(a, b), NAND(a_b, b_b))     (lamina_xor)
-   dbl -> flop on gated trk_clk -> latch open while trk_clk is low -> sel   (lamina_select)
+   dbl -> latches open on trk_clk low, high, low -> sel                    (lamina_select)
    dbl_clk -> three-stage taper -> clk_out = a XOR b (50 fF)
    clk_out -> A -> B (switched rail) -> two rppd/cmim filters with pull-ups -> StrongARM -> cmp
    cmp -> lamina_trim (SAR on the falling edge of clk_ref) -> trim[2:0], det_en
@@ -20,7 +20,7 @@ lamina-clock is a hard macro for an all-digital PLL on IHP SG13G2: a 5-bit digit
 
 The first tracking stage repeats the ring stage's inverter, so n3 carries exactly one ring stage input, and n1 and n2 each carry a ring stage with its bank off as a matching dummy. The tracking stages carry 0.75 of a ring node's bank, so the tracking delay is a fixed fraction of the ring period at every code, and the trim changes only the second tracking stage's drive. The doubled output is high for the tracking delay t_d after each ring edge, so its duty is 2 t_d / T, and 50% needs t_d = T/4. Doubled cycles alternate between cycles started by a rising and by a falling ring edge, so every duty figure here is the worst of the two kinds, each averaged over its own cycles.
 
-Every ring node and the tracking output are tapped by the same NAND2 cell. Its threshold sets the ring clock's duty at the doubler, and with it the length of each kind of doubled cycle. Ring mode holds the tracking tap's output high (sel low), so the doubler then passes the ring clock alone and both modes go through the same gates. sel acts only while trk_clk is high, so lamina_select changes it while trk_clk is low. The specification's text names a transmission-gate mux for this choice, and the macro has none (doc/design_review.rst, review of the select-gated doubler).
+Every ring node and the tracking output are tapped by the same NAND2 cell. Its threshold sets the ring clock's duty at the doubler, and with it the length of each kind of doubled cycle. Ring mode holds the tracking tap's output high (sel low), so the doubler then passes the ring clock alone and both modes go through the same gates. sel acts only while trk_clk is high, so lamina_select, three clocked-CMOS latches on trk_clk, changes it while trk_clk is low. The specification's text names a transmission-gate mux for this choice, and the macro has none (doc/design_review.rst, review of the select-gated doubler).
 
 ## Results
 
@@ -77,8 +77,8 @@ The project needs the tools below. They are on the machine image, and `.ci/run` 
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf cells; the ring and tracking stages are typed out by `cells/gen_core.py` from `cells/core_sizes.json` |
-| `spice/` | hand-written SPICE levels: lamina_ring, lamina_track, lamina_doubler, lamina_select, lamina_core, lamina_detector, lamina_dco |
+| `cells/` | xschem leaf cells; the ring and tracking stages are typed out by `cells/gen_core.py` from `cells/core_sizes.json`, and the select by `cells/gen_select.py` |
+| `spice/` | hand-written SPICE levels: lamina_ring, lamina_track, lamina_doubler, lamina_core, lamina_detector, lamina_dco |
 | `rtl/` | lamina_trim, the power-up search |
 | `benches/` | ngspice benches: sweep, duty, detect, top, and the block benches stage, core, doubler and pulsewidth |
 | `crossings/` | the configuration of `make crossings` |

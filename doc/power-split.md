@@ -6,7 +6,7 @@ Each side was also measured on its own block bench with its own supply.
 
 | Part | Budget | Figure | Run |
 |---|---|---|---|
-| ring, tracking stages, dummies and taps | 0.7 mW | 0.676 mW | benches/core.sp with code 0, trim 4, splitter stand-in loads and the select's clock gate on trk_clk |
+| ring, tracking stages, dummies and taps | 0.7 mW | 0.673 mW | benches/core.sp with code 0, trim 4, splitter stand-in loads and lamina_select on trk_clk |
 | splitters, doubler, taper and 50 fF | 1.1 mW | 1.127 mW | benches/doubler.sp, ring at 2.27 GHz from ideal sources through the taps |
 | code drivers, detector off, select | 0.05 mW | the rest, about 0.04 mW | the macro figure less the two above |
 

@@ -12,6 +12,8 @@ rst_n was low from time zero and released at 15 ns, while the first falling edge
 
 clk_ref now starts with a falling edge at 10 ns, while rst_n is still low, as a running reference does at power-up. d_cosim's delay is 100 ps, near the clock-to-output delay of a kit flop. The search then took 9 reference cycles and kept trim code 4 at typical.
 
+That first falling edge still left the trim logic's outputs undefined for the first 10 ns. The bench's pin buffers then drove the code, mode and trim pins at levels between the rails, and one mismatch sample showed 19 ps clk_out pulses and two read a start-up of 10 ns, all before the edge. The first falling edge now comes at 2.5 ns, just after the supply ramp, and the search starts on the edge at 22.5 ns.
+
 ## Run
 
-top bench at tt_1p20V_27C, eight mismatch samples and a short debug copy of the bench, schematic.
+top bench at tt_1p20V_27C, eight mismatch samples and a short debug copy of the bench, schematic. The later fix was run on the eight samples at typical and at ss_1p08V_m20C and ff_1p32V_m20C, schematic. Start-up then read 1.6 to 2.5 ns over the samples, and their narrowest pulse 84.8 ps or more.
