@@ -216,23 +216,25 @@ revised plan through by hand. Its findings changed the core into the form descri
 The fixes above were built and their status was measured on the whole sign-off run at f177314.
 Codes 0 and 1 still lost pulses (D1), the narrowest pulse across a change of dbl was 36 ps (D2),
 and the two kinds of cycle split by 6.4% even without mismatch. The doubled path was then
-revised and reviewed again, below. The lines that follow give the status after that revision.
+revised and reviewed again, below. The lines that follow give the status after that revision
+and after the select's own cell, from the whole sign-off run at 1778e8a.
 
 - D1: every code is whole in both modes at every corner (sweep). Every node from the doubler to
   clk_out swings to within 5% of each rail at code 0 of typical (benches/doubler.sp) and at the
   four crossings (doc/crossings.md), but five edges exceed half the doubled half-period at
   typical by up to 8 ps (x2 rises in 62.5 ps against 55 ps), see E3.
-- D2: replaced by the select on the tracking tap (E1).
-- D3: on the duty bench at code 8 the worst kind steps by 1.0% to 3.6% over the trim range, and
-  by 1.65% to 2.0% where it crosses 50%, above the 1.5% aim. The duty after trim still lies
-  within 1.5% of 50% at every corner.
+- D2: replaced by the select on the tracking tap (E1). At a change to doubled mode the first
+  pulse at ff_1p32V_m20C is 66.5 ps against 70.4 ps in steady operation (top: min_pulse_ps).
+- D3: on the duty bench at code 8 the worst kind steps by 1.0% to 3.7% over the trim range, and
+  by 1.6% to 2.1% where it crosses 50%, above the 1.5% aim. The duty after trim still lies
+  within 2% of 50% at every corner.
 - D4: met by construction; doc/stage-loads.md gives the node loads.
 - D5: see E6.
-- D6: after trim the duty moves by at most 0.8% between code 0 and code 8 at any corner (duty
+- D6: after trim the duty moves by at most 1.2% between code 0 and code 8 at any corner (duty
   bench per code), after the fill on the tracking output was removed
   (doc/failures/core-tap-threshold.md). benches/doubler.sp reads a mean offset of -2.8 ps at
   typical code 0 from its ideal sources.
-- D7: the duty step between codes 7 and 8 reads -0.22% to +0.10% over the eight samples (top:
+- D7: the duty step between codes 7 and 8 reads -0.27% to +0.09% over the eight samples (top:
   duty_step_7_8).
 - D8: the detector's offset reads +0.07%, -0.11%, +0.01% and +0.06% of duty at the four corners
   (detect: offset_pct), after inverters A and B were retuned to the new clk_out edge
@@ -292,8 +294,9 @@ figures. Their figures are estimates, and the last column names what measures ea
        trim's quantisation and the detector's offset are counted.
      - high
      - Open. With the comparator's own search on all sixteen codes, five samples hold 46% to 54%;
-       samples 4, 6 and 8 read 55.1%, 45.8% and 54.4%, all at code 0. Larger taps and wider
-       splitters did not narrow the spread (doc/failures/mismatch-select-gated.md).
+       samples 1, 4 and 5 read 54.7%, 55.6% and 56.6%, all at code 0 (with the select's own cell,
+       whose devices changed the order of the draws). Larger taps and wider splitters did not
+       narrow the spread (doc/failures/mismatch-select-gated.md).
      - top: duty_mismatch over eight samples
    * - E5
      - The tap threshold was set from ring_clk alone, while the split also depends on the tracking

@@ -24,30 +24,30 @@ Every ring node and the tracking output are tapped by the same NAND2 cell. Its t
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), made by the whole sign-off run of `.ci/run` on a clean clone of commit 695c1f1 (`signoff run signoff/lamina.toml`, runs in `build/signoff/lamina/spec`); the later commits change only documents. That run took 58 minutes on 8 cores against an aim of 25 (46 minutes for the rows, then 13 for the planted faults), and ended with SIGNOFF OPEN. An earlier run at 13b4541, before two comments changed, gave the same figures.
+Every figure below comes from the schematic (no layout is drawn yet), made by the whole sign-off run of `.ci/run` on a clean clone of commit 1778e8a (`signoff run signoff/lamina.toml`, runs in `build/signoff/lamina/spec`); the later commits change only documents and the reasons in `signoff/pending`. That run took 30 minutes on 8 cores against an aim of 25 (22 minutes for the rows, then 8 for the planted faults), and ended with SIGNOFF OPEN (doc/run-time.md).
 
 | Row | Limit | Typical | Other corners | Status |
 |---|---|---|---|---|
 | dbl_top_slow | at least 2.4 GHz at the slow corners | | 2.79 GHz (ss, -20 C), 2.82 GHz (ss, 85 C) | met |
-| ring_range | at least 2.1 | 3.07 | 2.52, 2.66, 3.18 (ff) | met |
+| ring_range | at least 2.1 | 2.89 | 2.52, 2.66, 3.12 (ff) | met |
 | ring_monotonic | 0 reversals | 0 | 0, 0, 0 | met |
 | dbl_monotonic | 0 reversals | 0 | 0, 0, 0 | met |
-| power | at most 2 mW, typical | 1.84 mW | | met |
-| duty_trimmed | 47% to 53% | 48.9% | 51.5%, 48.4%, 49.0% | met |
-| duty_untrimmed | printed | 45.7% | 44.9%, 46.0%, 45.7% | printed |
-| duty_mismatch | 46% to 54%, 8 samples | 45.8% to 55.1% | | missed |
+| power | at most 2 mW, typical | 1.85 mW | | met |
+| duty_trimmed | 47% to 53% | 49.1% | 51.9%, 48.6%, 49.1% | met |
+| duty_untrimmed | printed | 45.9% | 45.0%, 46.3%, 46.0% | printed |
+| duty_mismatch | 46% to 54%, 8 samples | 46.4% to 56.6% | | missed |
 | detector_sign | 0 wrong decisions | 0 | 0, 0, 0 | met |
-| function_typical | 46% to 54% | 49.0% | | met |
-| function | 46% to 54% | 49.0% | 51.1%, 48.4%, 49.0% | met |
-| startup | at most 20 ns | 2.8 ns | 9.9 ns, 11.4 ns, 1.7 ns | met |
+| function_typical | 46% to 54% | 49.1% | | met |
+| function | 46% to 54% | 49.1% | 51.3%, 48.6%, 49.2% | met |
+| startup | at most 20 ns | 2.4 ns | 6.7 ns, 4.5 ns, 1.4 ns | met |
 | model_frequency, search_code, search_time | | | | not built |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_routed | | | | not built |
 
 The other corners are ss_1p08V_m20C, ss_1p08V_85C and ff_1p32V_m20C, in that order. A worst duty is the value farthest from 50%, with its sign.
 
-Every code is whole in both modes at every corner, and the doubled top code runs at 4.54 GHz at typical and 6.93 GHz at ff_1p32V_m20C. After the best trim at code 8 the duty bench holds all 16 codes within 48.9% to 49.4% at typical, 50.6% to 51.5% at ss_1p08V_m20C, 48.4% to 49.4% at ss_1p08V_85C and 49.0% to 50.3% at ff_1p32V_m20C. After the power-up search (9 reference cycles) the top bench reads 49.0% to 49.5% over the 16 codes at typical with trim code 3. The detector's own offset is within 0.11% of duty at every corner (detect: offset_pct), and the duty step between codes 7 and 8 stays within -0.22% and +0.10% over the eight samples (top: duty_step_7_8).
+Every code is whole in both modes at every corner, and the doubled top code runs at 4.54 GHz at typical and 6.93 GHz at ff_1p32V_m20C. ring_range at typical fell from 3.07 to 2.89 with the select's own cell. Its ring-mode window at code 0 is the first of the sweep, and with the kit-cell select it read 2.41 GHz while half the doubled frequency was 2.27 GHz. The sweep now reads 2.27 GHz there. After the best trim at code 8 the duty bench holds all 16 codes within 49.1% to 49.5% at typical, 50.7% to 51.9% at ss_1p08V_m20C, 48.6% to 49.6% at ss_1p08V_85C and 49.1% to 50.3% at ff_1p32V_m20C. After the power-up search (9 reference cycles) the top bench reads 49.1% to 49.5% over the 16 codes at typical with trim code 3. The detector's own offset is within 0.11% of duty at every corner (detect: offset_pct), and the duty step between codes 7 and 8 stays within -0.27% and +0.09% over the eight samples (top: duty_step_7_8).
 
-Over the eight mismatch samples, five hold every code within 46% to 54%. Samples 4, 6 and 8 read 55.1%, 45.8% and 54.4%, all at code 0, where a time offset between the ring and tracking paths returns after the ratio trim and the output buffer multiplies it (doc/design_review.rst, E3 and E4). The narrowest clk_out pulse of the top bench is 97.7 ps at typical, 156.9 ps and 156.4 ps at the slow corners, 62.1 ps at ff_1p32V_m20C and at least 80.8 ps in seven samples; in sample 4 it is a 41.5 ps pulse during start-up, before the trim logic's outputs are valid. At ff_1p32V_m20C the change to doubled mode at the hand-over cuts one pulse short of the 70 ps steady pulse, because the select lands after its window at the top codes (doc/failures/out-select-latch.md). `signoff/pending` lists every open row and part with its reason, and `make check` prints it.
+Over the eight mismatch samples, five hold every code within 46% to 54%. Samples 1, 4 and 5 read 54.7%, 55.6% and 56.6%, all at code 0, where a time offset between the ring and tracking paths returns after the ratio trim and the output buffer multiplies it (doc/design_review.rst, E3 and E4). Codes 1 to 15 hold 46.8% to 53.8% in every sample. The narrowest clk_out pulse of the top bench is 104.5 ps at typical and at least 84.8 ps in the samples. At ff_1p32V_m20C it is 66.5 ps, the first doubled pulse after the change to doubled mode, against 70.4 ps in steady operation, because the output taper does not settle within a doubled half-period there (doc/design_review.rst, E3). At ss_1p08V_m20C it is 142.4 ps, during the oscillator's start-up. `signoff/pending` lists every open row and part with its reason, and `make check` prints it.
 
 ## Tools
 

@@ -3,6 +3,8 @@
 ## What failed
 duty_mismatch needs every code of every sample within 46% to 54% after the comparator-driven trim. The whole sign-off run at 13b4541 read 45.8% to 55.1%, and samples 4, 6 and 8 missed, all at code 0. Without mismatch the same bench reads 49.0% to 49.5%.
 
+The select's own cell (the whole sign-off run at 1778e8a) changed the order of the mismatch draws, so its eight samples are other dies. They read 46.4% to 56.6%, with samples 1, 4 and 5 missing at code 0 and codes 1 to 15 within 46.8% to 53.8% in every sample. The attempts below were run before that change.
+
 ## Cause
 Each sample moves the code-0 duty away from code 8 by a few percent. After the trim centres code 8, that offset stays, together with the split of the two kinds. Two things make it large at code 0. A constant time offset between the ring and tracking paths returns there after the ratio trim (design review D6). The output taper also multiplies a duty error at its input by 1.6 to 2 at the top code (E3). In the probe runs below, the kinds at code 8 split by -2.6% to +1.6% over the eight samples. After centring code 8, code 0 lands between 43.0% and 53.4% for its worse kind.
 
