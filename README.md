@@ -24,7 +24,7 @@ Every ring node and the tracking output are tapped by the same NAND2 cell. Its t
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), made by the whole sign-off run of `.ci/run` on a clean clone of commit 1778e8a (`signoff run signoff/lamina.toml`, runs in `build/signoff/lamina/spec`); the later commits change only documents and the reasons in `signoff/pending`. That run took 30 minutes on 8 cores against an aim of 25 (22 minutes for the rows, then 8 for the planted faults), and ended with SIGNOFF OPEN (doc/run-time.md).
+Every figure below comes from the schematic (no layout is drawn yet), made by the whole sign-off run of `.ci/run` on a clean clone of commit 1778e8a (`signoff run signoff/lamina.toml`, runs in `build/signoff/lamina/spec`); the later commits change only documents, the reasons in `signoff/pending` and the notes beside the select's devices. That run took 30 minutes on 8 cores against an aim of 25 (22 minutes for the rows, then 8 for the planted faults), and ended with SIGNOFF OPEN (doc/run-time.md).
 
 | Row | Limit | Typical | Other corners | Status |
 |---|---|---|---|---|
