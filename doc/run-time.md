@@ -38,7 +38,7 @@ Other options were tried on the top bench and not kept:
 
 At reltol 1e-4 the top bench takes about 70% more time points than the same circuit without the trim logic. The d_cosim model and its bridges cause it: a single adc and dac bridge added to a copy without the logic did the same. At reltol 3e-4 the step reaches its 4 ps cap in both cases.
 
-The select's own cell replaced four kit cells of 80 devices with 20, which cut the macro from 377 to 317 devices. The top bench's doubled codes dwell 5.5 ns to 8 ns by group of four instead of 8 ns each, which shortens its run from 328 ns to 310 ns.
+The select's own cell of 20 devices replaced seven kit cell instances with 80, which cut the macro from 377 to 317 devices. The top bench's doubled codes dwell 5.5 ns to 8 ns by group of four instead of 8 ns each, which shortens its run from 328 ns to 310 ns.
 
 ## Runs
 The choices were measured on the schematic at tt_1p20V_27C through `signoff sim`, one run a core, with ngspice's `rusage` for the time points, and the duty step also at ss_1p08V_m20C.

@@ -17,7 +17,7 @@ From a rising edge of trk_clk the gated clock rose after 122 ps, the flop's outp
 | 6 | the same latches clocked through a copy of the kit clock gate's input devices | kept |
 
 ## Fix
-lamina_select is now a leaf cell of our own. Three clocked-CMOS latches (a master open while trk_clk is low, a slave open while it is high, and an output latch open while it is low) take dbl at a rising edge of trk_clk, give it the high phase to resolve, and pass it to sel just after the next falling edge. This also synchronises dbl, which the kit-cell select took unsynchronised. The clock enters through an inverter and two dummy gates that repeat the clock devices of sg13g2_lgcp_1, because the taps, the splitter and the second tracking stage were sized with that load on trk_clk. The stage bench reads the tracking output's fixed share as 0.741 again, and the duty after trim is flat over the codes as before.
+lamina_select is now a leaf cell of our own. Three clocked-CMOS latches (a master open while trk_clk is low, a slave open while it is high, and an output latch open while it is low) take dbl at a rising edge of trk_clk, give it the high phase to resolve, and pass it to sel just after the next falling edge. This also synchronises dbl, which the kit-cell select took unsynchronised. The clock enters through an inverter and two dummy gates that repeat the clock devices of sg13g2_lgcp_1, because the taps, the splitter and the second tracking stage were sized with that load on trk_clk. The stage bench reads the tracking output's fixed share as 0.741 again, and at tt the duty after trim holds 49.1% to 49.5% over the codes, as before.
 
 There is no clock gate. The latches switch at the ring rate in both modes, which the macro's power figure includes.
 
