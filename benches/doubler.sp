@@ -26,10 +26,22 @@ vring ring_src 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period}
 vtrk trk_src 0 pulse(0 {vdd} {3*period/4} {edge} {edge} {period/2-edge} {period})
 rring ring_src n3 200
 rtrk trk_src trk_clk 200
-xtapr n3 vdd ring_clk vdd 0 lamina_tap
-xtapt trk_clk vdd trk_tap vdd 0 lamina_tap
-cwr ring_clk 0 4f
-cwt trk_tap 0 4f
+xtapr n3 vdd ring_nand vdd 0 lamina_tap
+xtapt trk_clk vdd trk_nand vdd 0 lamina_tap
+cwnr ring_nand 0 2f
+cwnt trk_nand 0 2f
+
+* MODE MUXES
+* The tracking mux's select comes through an inverter like the select's output stage and an
+* estimated line, the ring mux is held by its tie.
+vsel sel_src 0 0
+rsel sel_src sel_gate 1k
+xsel sel sel_gate vdd 0 sg13g2_inv_1
+cwsel sel 0 6f
+xmuxr ring_nand vdd vdd ring_clk vdd 0 lamina_tgmux
+xmuxt trk_nand vdd sel trk_tap vdd 0 lamina_tgmux
+cwr ring_clk 0 0.5f
+cwt trk_tap 0 0.5f
 
 * DOUBLED PATH
 xdoubler ring_clk trk_tap dbl_clk vdbl 0 lamina_doubler
@@ -37,7 +49,7 @@ xout dbl_clk clk_out vdbl 0 lamina_outbuf
 cload clk_out 0 50f
 cwire clk_out 0 3f
 
-.save v(ring_clk) v(trk_tap) v(xdoubler.a) v(xdoubler.a_b) v(xdoubler.b) v(xdoubler.b_b) i(vdbl)
+.save v(ring_nand) v(trk_nand) v(ring_clk) v(trk_tap) v(xdoubler.a) v(xdoubler.a_b) v(xdoubler.b) v(xdoubler.b_b) i(vdbl)
 .save v(xdoubler.xdbl.x1) v(xdoubler.xdbl.x2) v(dbl_clk) v(xout.n1) v(xout.n2) v(clk_out)
 
 .control
@@ -72,6 +84,31 @@ echo "skew_ring_fall_ps = $&skew_ring_fall_ps"
 echo "skew_trk_rise_ps = $&skew_trk_rise_ps"
 echo "skew_trk_fall_ps = $&skew_trk_fall_ps"
 echo "skew_limit_ps = $&skew_limit_ps"
+
+* MODE MUX EDGES
+* Each mux's rising minus falling delay from its tap to its output; the two must agree.
+meas tran tnr when v(ring_nand)=$&vh rise=1 td=$&t0
+meas tran tmr when v(ring_clk)=$&vh rise=1 td=$&tnr
+meas tran tnf when v(ring_nand)=$&vh fall=1 td=$&tnr
+meas tran tmf when v(ring_clk)=$&vh fall=1 td=$&tnf
+meas tran tkr when v(trk_nand)=$&vh rise=1 td=$&t0
+meas tran tsr when v(trk_tap)=$&vh rise=1 td=$&tkr
+meas tran tkf when v(trk_nand)=$&vh fall=1 td=$&tkr
+meas tran tsf when v(trk_tap)=$&vh fall=1 td=$&tkf
+let mux_ring_rise_ps = 1e12*(tmr-tnr)
+let mux_ring_fall_ps = 1e12*(tmf-tnf)
+let mux_trk_rise_ps = 1e12*(tsr-tkr)
+let mux_trk_fall_ps = 1e12*(tsf-tkf)
+let mux_ring_skew_ps = mux_ring_rise_ps-mux_ring_fall_ps
+let mux_trk_skew_ps = mux_trk_rise_ps-mux_trk_fall_ps
+let mux_skew_diff_ps = mux_trk_skew_ps-mux_ring_skew_ps
+echo "mux_ring_rise_ps = $&mux_ring_rise_ps"
+echo "mux_ring_fall_ps = $&mux_ring_fall_ps"
+echo "mux_trk_rise_ps = $&mux_trk_rise_ps"
+echo "mux_trk_fall_ps = $&mux_trk_fall_ps"
+echo "mux_ring_skew_ps = $&mux_ring_skew_ps"
+echo "mux_trk_skew_ps = $&mux_trk_skew_ps"
+echo "mux_skew_diff_ps = $&mux_skew_diff_ps"
 
 * DUTY OF EACH KIND
 * A kind-a cycle starts on a rising edge of a, a kind-b cycle on a falling one. dbl_clk is

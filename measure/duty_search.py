@@ -15,7 +15,7 @@ import waveform as wf
 CODE_PINS = ["code0", "code1", "code2", "code3"]
 TRIM_PINS = ["trim0", "trim1", "trim2"]
 SEARCH_CODE = 8
-LEAD, DWELL = 3e-9, 8e-9
+LEAD, DWELL = 6e-9, 8e-9  # LEAD must equal lead in benches/duty.sp
 SETTLE = 2.5e-9
 TRAN_STEP = "3p"  # 4p stopped with a step too small at both slow corners
 SHORTEST_WINDOW = 1.0e-9
@@ -90,7 +90,8 @@ def duty_per_window(columns, vdd, pins, fixed_pins, fixed_value):
         key = wf.code_of(bits, pins)
         if key in duty:
             raise wf.MeasureError(f"input code {key} appears twice")
-        duty[key], note = wf.window_duty(time, clock, vdd / 2, rising, falling, start + SETTLE, end)
+        # The first window also holds the oscillator's start-up, so it is read from LEAD on.
+        duty[key], note = wf.window_duty(time, clock, vdd / 2, rising, falling, max(start, LEAD) + SETTLE, end)
         if note:
             print(f"no whole doubled cycles of each kind at input code {key}: {note}")
     expected = range(1 << len(pins))

@@ -15,6 +15,7 @@ SHORTEST_WINDOW = 1.0e-9
 STEADY_CYCLES = 8
 STEADY_SPREAD = 0.10
 CARRY_CODES = (7, 8)
+STEADY_SPAN = 5.0e-9
 
 
 def start_time(time, supply, rising, vdd):
@@ -33,6 +34,58 @@ def start_time(time, supply, rising, vdd):
         if all(abs(period - middle) <= STEADY_SPREAD * middle for period in periods):
             return edges[index] - powered, edges[index]
     raise wf.MeasureError("clk_out never settles after the supply ramp")
+
+
+def settled_part(window, change):
+    """The settled span of a window on one side of a change: its last or first STEADY_SPAN."""
+    start, end, bits = window
+    if end <= change:
+        return max(start + SETTLE, end - STEADY_SPAN), end, bits
+    return start + SETTLE, min(end, start + SETTLE + STEADY_SPAN), bits
+
+
+def pulse_and_period(time, clock, level, span):
+    start, end, _ = span
+    rising, _ = wf.crossings(time, clock, level)
+    edges = [moment for moment in rising if start <= moment <= end]
+    widths = wf.pulses(time, clock, level, start=start, end=end)
+    if not widths or len(edges) < 3:
+        raise wf.MeasureError(f"no steady clk_out between {start:.4e} and {end:.4e} s")
+    return min(widths), (edges[-1] - edges[0]) / (len(edges) - 1)
+
+
+def handover(time, clock, vdd, control_windows, changes):
+    """Narrowest clk_out pulse across each change of dbl over the doubled mode's narrowest steady
+    pulse at the code in force after the change.
+
+    Where the change is to ring mode, that pulse is the doubled window's narrowest share of its
+    period before the change, taken on half the ring period after it.
+    """
+    level = vdd / 2
+    long_windows = [window for window in control_windows if window[1] - window[0] >= SHORTEST_WINDOW]
+    rising, falling = wf.crossings(time, clock, level)
+    edges = sorted(rising + falling)
+    ratios = []
+    for change in changes:
+        before = [window for window in long_windows if window[1] <= change + SHORTEST_WINDOW / 10]
+        after = [window for window in long_windows if window[0] >= change - SHORTEST_WINDOW / 10]
+        last_edge = [moment for moment in edges if moment < change]
+        if not before or not after or not last_edge:
+            raise wf.MeasureError(f"no steady window on both sides of the change of dbl at {change:.4e} s")
+        before_span, after_span = settled_part(before[-1], change), settled_part(after[0], change)
+        if after_span[2]["dbl"]:
+            steady, _ = pulse_and_period(time, clock, level, after_span)
+        else:
+            narrowest, doubled_period = pulse_and_period(time, clock, level, before_span)
+            _, ring_period = pulse_and_period(time, clock, level, after_span)
+            steady = narrowest / doubled_period * ring_period / 2
+        across = wf.pulses(time, clock, level, start=last_edge[-1], end=change + SETTLE)
+        if not across:
+            raise wf.MeasureError(f"no clk_out pulse across the change of dbl at {change:.4e} s")
+        ratios.append((min(across) / steady, min(across)))
+    if not ratios:
+        raise wf.MeasureError("dbl never changes after start-up")
+    return min(ratios)
 
 
 def measure(columns, vdd):
@@ -76,12 +129,18 @@ def measure(columns, vdd):
     if not widths:
         raise wf.MeasureError("no clk_out pulse after start-up")
 
+    mode = wf.crossings(time, controls["dbl"], vdd / 2)
+    changes = sorted(moment for moment in mode[0] + mode[1] if moment > settled_at)
+    ratio, narrowest = handover(time, clock, vdd, wf.windows(time, controls, vdd / 2), changes)
+
     figures = {
         "duty_worst": wf.worst_duty(duty.values()),
         "start_ns": start * 1e9,
         "trim_code": trim_code,
         "trim_cycles": search_cycles,
         "min_pulse_ps": min(widths) * 1e12,
+        "handover_pulse_ps": narrowest * 1e12,
+        "handover_ratio": ratio,
     }
     # The top bank bit's step moves both kinds of cycle alike, so it is read on their mean.
     if CARRY_CODES[0] in mean and CARRY_CODES[1] in mean:

@@ -11,7 +11,7 @@ xdoubler ring_clk trk_tap dbl_clk vdd vss lamina_doubler
 xselect trk_clk dbl sel vdd vss lamina_select
 
 * WIRE LOAD ESTIMATE
-cwr ring_clk vss 2f
-cwt trk_tap vss 2f
+cwr ring_clk vss 0.5f
+cwt trk_tap vss 0.5f
 cws sel vss 1f
 .ends

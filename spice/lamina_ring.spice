@@ -14,7 +14,11 @@ xdum2 n2 dum2 vss vss vss vss vdd vdd vdd vdd vdd vss lamina_vdi
 * The same NAND2 as the tracking tap, enabled, so both paths see one gate and one load.
 xtap1 n1 vdd tap1 vdd vss lamina_tap
 xtap2 n2 vdd tap2 vdd vss lamina_tap
-xtap3 n3 vdd ring_clk vdd vss lamina_tap
+xtap3 n3 vdd ring_nand vdd vss lamina_tap
+
+* HELD MODE MUX
+* A copy of the tracking side's mode mux, held on its tap, so both splitters see the same source.
+xmux ring_nand vdd vdd ring_clk vdd vss lamina_tgmux
 
 * WIRE LOAD ESTIMATE
 cw1 n1 vss 3f
@@ -24,4 +28,5 @@ cwd1 dum1 vss 1f
 cwd2 dum2 vss 1f
 cwt1 tap1 vss 1f
 cwt2 tap2 vss 1f
+cwn ring_nand vss 2f
 .ends

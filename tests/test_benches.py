@@ -14,6 +14,8 @@ from signals import doubled_edges, square
 VDD = 1.2
 DWELL = 5e-9
 TOP_DWELL = 7e-9
+RING_START = 60e-9
+DOUBLED_START = 70e-9
 STEP = 5e-12
 
 
@@ -132,13 +134,17 @@ def test_sweep_missing_current_fails():
 
 # TOP
 
-def top_columns(duty_high_code=None, duties=None):
-    """Start-up at 3 ns, search until 60 ns at code 8, then 16 doubled codes."""
-    schedule = [(0.0, {"code0": 0, "code1": 0, "code2": 0, "code3": 1, "dbl": 1, "done": 0, "rst_n": 0})]
-    schedule.append((10e-9, dict(schedule[0][1], rst_n=1)))
-    edges = window_edges(3e-9, 1, 8, 50.0, 50.0)
-    edges += window_edges(8e-9, 1, 8, 50.0, 50.0) + window_edges(13e-9, 1, 8, 50.0, 50.0)
-    start = 60e-9
+def top_columns(duty_high_code=None, duties=None, runts=()):
+    """Start-up at 3 ns, search until 60 ns at code 8, ring mode at code 3, then 16 doubled codes.
+
+    Each runt is (time, width): the first pulse after that time is cut to width.
+    """
+    search = {"code0": 0, "code1": 0, "code2": 0, "code3": 1, "dbl": 1, "done": 0, "rst_n": 0}
+    schedule = [(0.0, search), (10e-9, dict(search, rst_n=1))]
+    schedule.append((RING_START, {"code0": 1, "code1": 1, "code2": 0, "code3": 0, "dbl": 0, "done": 1, "rst_n": 1}))
+    edges = window_edges(3e-9, 1, 8, 50.0, 50.0, dwell=RING_START - 3e-9)
+    edges += window_edges(RING_START, 0, 3, 50.0, 50.0, dwell=DOUBLED_START - RING_START)
+    start = DOUBLED_START
     for code in range(16):
         bits = {f"code{bit}": (code >> bit) & 1 for bit in range(4)}
         schedule.append((start, dict(bits, dbl=1, done=1, rst_n=1)))
@@ -146,6 +152,9 @@ def top_columns(duty_high_code=None, duties=None):
         duty = (duties or {}).get(code, duty)
         edges += window_edges(start, 1, code, *duty, dwell=TOP_DWELL)
         start += TOP_DWELL
+    for moment, width in runts:
+        first = next(index for index, edge in enumerate(edges) if edge > moment)
+        edges[first + 1] = edges[first] + width
     time, clock = square(edges, start - STEP, VDD, step=STEP)
     columns = {"time": time, "v(clk_out)": clock}
     names = ["code0", "code1", "code2", "code3", "dbl", "done", "rst_n"]
@@ -167,6 +176,24 @@ def test_top_known_answer():
     assert figures["trim_cycles"] == 3
     assert figures["start_ns"] == pytest.approx(3.2 - 0.9, abs=0.05)
     assert figures["min_pulse_ps"] == pytest.approx(0.495 * 250, abs=0.5)
+    assert figures["handover_ratio"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(30e-12, 60e-12), (60e-12, 30e-12)])
+def test_top_handover_runt(first, second):
+    runts = [(RING_START + 0.05e-9, first), (DOUBLED_START + 0.05e-9, second)]
+    figures, _, _ = top.measure(top_columns(runts=runts), VDD)
+    assert figures["handover_pulse_ps"] == pytest.approx(30, abs=1)
+    doubled_code_3_pulse = 0.5 / (2 * ring_frequency(3))
+    expected = min(first / doubled_code_3_pulse, second / (0.495 * 250e-12))
+    assert figures["handover_ratio"] == pytest.approx(expected, abs=0.01)
+
+
+def test_top_without_a_change_of_dbl_fails():
+    columns = top_columns()
+    columns["v(dbl)"] = [VDD] * len(columns["time"])
+    with pytest.raises(wf.MeasureError):
+        top.measure(columns, VDD)
 
 
 @pytest.mark.parametrize("seven, eight, step", [((49.5, 50.5), (50.2, 51.2), 0.7), ((50.2, 51.2), (49.5, 50.5), -0.7)])
@@ -179,7 +206,7 @@ def test_top_duty_step_at_the_top_bank_bit(seven, eight, step):
 def top_columns_dead_at(code):
     """top_columns with clk_out held low over one doubled code's window."""
     columns = top_columns()
-    start = 60e-9 + code * TOP_DWELL
+    start = DOUBLED_START + code * TOP_DWELL
     columns["v(clk_out)"] = [0.0 if start <= moment < start + TOP_DWELL else value for moment, value in zip(columns["time"], columns["v(clk_out)"])]
     return columns
 
@@ -233,3 +260,33 @@ def test_levels_hold_and_count():
 def test_deck_without_levels_fails(tmp_path):
     with pytest.raises(wf.MeasureError):
         duty_search.write_deck(tmp_path / "deck.sp", "title\nr1 a 0 1\n.end\n", "h", "n", "/root", "", "", 1e-9)
+
+
+def duty_columns(first_start_duty):
+    """Doubled windows of the duty bench for eight trim codes, the first with a start-up stretch."""
+    edges, schedule = [], []
+    for code in range(8):
+        start = 0.0 if code == 0 else duty_search.LEAD + code * duty_search.DWELL
+        end = duty_search.LEAD + (code + 1) * duty_search.DWELL
+        bits = {f"trim{bit}": (code >> bit) & 1 for bit in range(3)}
+        bits.update({"code0": 0, "code1": 0, "code2": 0, "code3": 1})
+        schedule.append((start, bits))
+        if code == 0:
+            edges += window_edges(1e-9, 1, 8, first_start_duty, first_start_duty, dwell=duty_search.LEAD + 1e-9)
+            edges += window_edges(duty_search.LEAD + 2e-9, 1, 8, 48.5, 51.0, dwell=end - duty_search.LEAD - 2e-9)
+        else:
+            edges += window_edges(start, 1, 8, 48.5, 51.0, dwell=end - start)
+    time, clock = square(edges, end - STEP, VDD, step=STEP)
+    columns = {"time": time, "v(clk_out)": clock}
+    names = ["trim0", "trim1", "trim2", "code0", "code1", "code2", "code3"]
+    for name, values in control_columns(time, schedule, names).items():
+        columns[f"v({name})"] = values
+    return columns
+
+
+@pytest.mark.parametrize("start_duty", [30.0, 70.0])
+def test_first_window_is_read_after_the_lead(start_duty):
+    duty = duty_search.duty_per_window(duty_columns(start_duty), VDD, duty_search.TRIM_PINS, duty_search.CODE_PINS, 8)
+    assert duty[0] == pytest.approx(48.5, abs=0.1)
+    assert duty[7] == pytest.approx(48.5, abs=0.1)
+

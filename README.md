@@ -9,8 +9,9 @@ lamina-clock is a hard macro for an all-digital PLL on IHP SG13G2: a 5-bit digit
                                                   |                                |
           +-> VDI -> VDI -> VDI -+  n3 ---------> TRACK1 -> TRACK2 -> trk_clk      |
           +----------------------+  (same bank)   (bank at 0.75 width, trim[2:0] and half leg on TRACK2)
-   ring_clk = NAND(n3, 1)          -> splitter -> a, a_b
-   trk_tap  = NAND(trk_clk, sel)   -> splitter -> b, b_b      (lamina_tap, the same cell)
+   ring_clk = mux(NAND(n3, 1), 1, sel = 1)        -> splitter -> a, a_b
+   trk_tap  = mux(NAND(trk_clk, 1), 1, sel)       -> splitter -> b, b_b
+              (lamina_tap, the same cell; lamina_tgmux, the same cell, held by a tie on the ring side)
    dbl_clk  = a XNOR b = NAND(NAND(a, b), NAND(a_b, b_b))     (lamina_xor)
    dbl -> latches open on trk_clk low, high, low -> sel                    (lamina_select)
    dbl_clk -> three-stage taper -> clk_out = a XOR b (50 fF)
@@ -20,7 +21,7 @@ lamina-clock is a hard macro for an all-digital PLL on IHP SG13G2: a 5-bit digit
 
 The first tracking stage repeats the ring stage's inverter, so n3 carries exactly one ring stage input, and n1 and n2 each carry a ring stage with its bank off as a matching dummy. The tracking stages carry 0.75 of a ring node's bank, so the tracking delay is a fixed fraction of the ring period at every code, and the trim changes only the second tracking stage's drive. The doubled output is high for the tracking delay t_d after each ring edge, so its duty is 2 t_d / T, and 50% needs t_d = T/4. Doubled cycles alternate between cycles started by a rising and by a falling ring edge, so every duty figure here is the worst of the two kinds, each averaged over its own cycles.
 
-Every ring node and the tracking output are tapped by the same NAND2 cell. Its threshold sets the ring clock's duty at the doubler, and with it the length of each kind of doubled cycle. Ring mode holds the tracking tap's output high (sel low), so the doubler then passes the ring clock alone and both modes go through the same gates. sel acts only while trk_clk is high, so lamina_select, three clocked-CMOS latches on trk_clk, changes it while trk_clk is low. The specification's text names a transmission-gate mux for this choice, and the macro has none (doc/design_review.rst, review of the select-gated doubler).
+Every ring node and the tracking output are tapped by the same NAND2 cell. Its threshold sets the ring clock's duty at the doubler, and with it the length of each kind of doubled cycle. The mode is chosen by a transmission-gate mux on the tracking tap (lamina_tgmux), which passes the tap in doubled mode and a steady high in ring mode (sel low), so the doubler then passes the ring clock alone and both modes go through the same gates. An identical mux, held on its tap by a tie, sits on the ring side, so both splitters see the same source. Each mux is an input inverter, the transmission gate and an output inverter (doc/failures/core-mode-mux.md). Both inputs of the tracking mux are high while trk_clk is low, so lamina_select, three clocked-CMOS latches on trk_clk, moves sel only then.
 
 ## Results
 
