@@ -4,10 +4,15 @@ CONFIG := signoff/lamina.toml
 CORNER := tt_1p20V_27C
 PYTHON := python3
 
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist rtl sim test check pending crossings clean
+LAYOUT_CELLS := lamina_tap lamina_vdi lamina_vdi_track lamina_tgmux lamina_split lamina_xor lamina_select lamina_outbuf lamina_row
+LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
+
+.PHONY: all netlist rtl sim test check pending crossings layout layout-check clean
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -23,6 +28,21 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 build/lamina_trim: rtl/lamina_trim.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $<
+
+# LAYOUT
+# The drawn leaf cells and the trial stage row, outside CI until the core is drawn.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/doubled_common.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl $* > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "no layout for $*; see build/layout/$*.log"; exit 1; }
+
+build/layout/lamina_row.gds: build/layout/lamina_vdi.gds build/layout/lamina_vdi_track.gds build/layout/lamina_tap.gds
+
+layout-check: netlist layout
+	signoff run layout/cells.toml --only drc,lvs,pex
+	for cell in $(LAYOUT_CELLS); do $(PYTHON) layout/kit_rules.py build/layout/$$cell.gds $$cell || exit 1; done
 
 # MAIN JOB
 sim: all

@@ -52,7 +52,7 @@ Over the eight mismatch samples, five hold every code within 46% to 54%. Samples
 
 ## Tools
 
-The project needs the tools below. They are on the machine image, and `.ci/run` installs Debian's ngspice, xschem and Icarus where one is missing, and pytest from PyPI.
+The project needs the tools below. They are on the machine image, and `.ci/run` installs Debian's ngspice, xschem and Icarus where one is missing, and pytest and KLayout's Python module from PyPI.
 
 | Tool | Use |
 |---|---|
@@ -62,6 +62,8 @@ The project needs the tools below. They are on the machine image, and `.ci/run` 
 | xschem | netlists the leaf cells in `cells/` |
 | Icarus Verilog 13 | compiles `rtl/lamina_trim.sv` for ngspice's d_cosim |
 | Python 3 with pytest | the measurement scripts in `measure/` and their tests |
+| Magic 8.3 with the kit's tech files | draws the leaf cells (`make layout`); signoff runs it for LVS and extraction |
+| KLayout's Python module (`klayout` on PyPI) | reads GDS in `layout/kit_rules.py` |
 
 ## Commands
 
@@ -71,6 +73,8 @@ The project needs the tools below. They are on the machine image, and `.ci/run` 
 | `make sim` | the main job: the top and sweep benches at the typical corner through `signoff sim` |
 | `make check` | the test command of CI: build, `signoff run signoff/lamina.toml` whole, the project's own tests, then the pending list |
 | `make crossings` | outside CI: the block benches stage, core, doubler and detect at the crossings of the specification's ranges (`crossings/crossings.toml`), into `build/crossings/` |
+| `make layout` | draws the leaf cells and the trial stage row in Magic into `build/layout/` |
+| `make layout-check` | outside CI until the core is drawn: the kit's DRC, LVS and extraction of the drawn cells (`layout/cells.toml`) and the kit-rule script on each |
 
 `bash .ci/run` runs `make check` on a clean clone.
 
@@ -83,6 +87,7 @@ The project needs the tools below. They are on the machine image, and `.ci/run` 
 | `rtl/` | lamina_trim, the power-up search |
 | `benches/` | ngspice benches: sweep, duty, detect, top, and the block benches stage, core, doubler and pulsewidth |
 | `crossings/` | the configuration of `make crossings` |
+| `layout/` | Magic Tcl for the drawn leaf cells and the trial stage row, the configuration of `make layout-check`, and `kit_rules.py`, our own measure of the kit's LU.b and wide-metal spacing rules |
 | `measure/` | per-cycle frequency and duty from ngspice output (product code, tested in `tests/`) |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the generator, and the planted faults |
