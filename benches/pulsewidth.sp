@@ -163,12 +163,12 @@ echo "edges_read = $&k"
 * STORED NODES
 * Each latch node floats while its latch is shut: the master and the output latch from a rise of the
 * select's own clock clk to the next rise of clk_b, which leads clk by one inverter, and the slave
-* from a fall of clk to the next fall of clk_b. A node's excursion is how far it moves towards the
-* next stage's switching point from the level it held when its latch shut, and its ratio is that
-* excursion over the distance it started from the switching point. The switching point comes from
-* a copy of the next stage on a slow ramp. A phase that starts with the node more than a tenth of
-* the supply from a rail is one in which dbl was caught changing, and is counted apart. sel is
-* driven at all times and is read between its own changes.
+* from a fall of clk to the next fall of clk_b. A node's excursion is how far it moves from the rail
+* it holds towards the next stage's switching point, and its ratio is that excursion over the
+* distance from the rail to the switching point. The switching point comes from a copy of the next
+* stage on a slow ramp. A phase that starts with the node more than a tenth of the supply from a
+* rail is one in which dbl was caught changing, and is counted apart. sel is driven at all times
+* and is read between its own changes.
 meas tran tq_m when v(out_m)=$&vh fall=1
 meas tran tq_s when v(out_s)=$&vh fall=1
 meas tran tq_l when v(out_l)=$&vh fall=1
@@ -212,11 +212,11 @@ foreach node xselect.m xselect.s xselect.sel_b
     meas tran vmax max v($node) from=$&tshut to=$&topen
     meas tran vhold find v($node) at=$&tshut
     if vhold > thr
-      let dev = vhold-vmin
-      let ratio = dev/(vhold-thr)
+      let dev = vtop-vmin
+      let ratio = dev/(vtop-thr)
     else
-      let dev = vmax-vhold
-      let ratio = dev/(thr-vhold)
+      let dev = vmax
+      let ratio = dev/thr
     end
     if vhold > 0.1*vtop & vhold < 0.9*vtop
       let caught = caught+1
