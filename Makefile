@@ -40,6 +40,12 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/doubled_common.tcl lay
 
 build/layout/lamina_row.gds: build/layout/lamina_vdi.gds build/layout/lamina_vdi_track.gds build/layout/lamina_tap.gds
 
+# The drawn core is compared with its SPICE levels less their wire estimates, which the extraction replaces.
+CORE_LEVELS := spice/lamina_ring.spice spice/lamina_track.spice spice/lamina_doubler.spice spice/lamina_core.spice
+build/netlist/lamina_core.spice: $(CORE_LEVELS)
+	@mkdir -p build/netlist
+	cat $(CORE_LEVELS) | grep -v -i -e '^\.include' -e '^c' > $@
+
 layout-check: netlist layout
 	signoff run layout/cells.toml --only drc,lvs,pex
 	for cell in $(LAYOUT_CELLS); do $(PYTHON) layout/kit_rules.py build/layout/$$cell.gds $$cell || exit 1; done

@@ -47,12 +47,16 @@ xtb0 t0 trim0 vdd 0 sg13g2_buf_1
 xtb1 t1 trim1 vdd 0 sg13g2_buf_1
 xtb2 t2 trim2 vdd 0 sg13g2_buf_1
 xthi th det_en vdd 0 sg13g2_inv_1
+xti0 t0b t0 vdd 0 sg13g2_inv_1
+xti1 t1b t1 vdd 0 sg13g2_inv_1
+xti2 t2b t2 vdd 0 sg13g2_inv_1
+xtih thb th vdd 0 sg13g2_inv_1
 
 * RING AND TRACKING CHAIN
 * Both share one measured supply, which is the ring-side power.
 vmeas vdd vcore 0
 xring b0 b1 b2 b3 bb0 bb1 bb2 bb3 n3 ring_clk vcore 0 lamina_ring
-xtrack n3 b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th vcore trk_clk trk_tap vcore 0 lamina_track
+xtrack n3 b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th t0b t1b t2b thb vcore trk_clk trk_tap vcore 0 lamina_track
 
 * SELECT CLOCK
 * The select retiming is the other load on trk_clk.

@@ -35,6 +35,10 @@ vt0 t0 0 {vdd*r0}
 vt1 t1 0 {vdd*r1}
 vt2 t2 0 {vdd*r2}
 vth th 0 {vdd*half}
+vt0b t0b 0 {vdd*(1-r0)}
+vt1b t1b 0 {vdd*(1-r1)}
+vt2b t2b 0 {vdd*(1-r2)}
+vthb thb 0 {vdd*(1-half)}
 
 * CHAIN
 * An open copy of the ring. n1 and n2 carry a ring node's loads and n3 drives the tracking chain.
@@ -62,7 +66,7 @@ cwd4 dum4 0 1f
 cwt1 tap1 0 1f
 cwt2 tap2 0 1f
 cwt4 tap4 0 1f
-xtrack n3 b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th vdd trk_clk trk_tap vdd 0 lamina_track
+xtrack n3 b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th t0b t1b t2b thb vdd trk_clk trk_tap vdd 0 lamina_track
 * The select retiming is the other load on trk_clk in the macro.
 xgload trk_clk 0 gload vdd 0 lamina_select
 

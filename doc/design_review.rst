@@ -313,7 +313,104 @@ figures. Their figures are estimates, and the last column names what measures ea
        not gated and switch at the ring rate in both modes.
      - sweep: power_mw; doc/power-split.md
 
-The specification's text names a transmission-gate mux for the choice of mode. The revision has
-none, because the mux output was the slowest node of the doubled path (doc/failures/dbl-mismatch-split.md)
-and gating the tracking tap makes both modes pass the same gates. This change of the customer's
-structure is listed in signoff/pending (tg_mux) until it is accepted.
+The specification's text names a transmission-gate mux for the choice of mode, and the revision
+had none. The third review below puts it back.
+
+Third review, after corners and mismatch
+----------------------------------------
+
+The schematic macro passed every nominal row at the four corners, with duty_mismatch missed at
+code 0 in three of eight samples and no transmission-gate mux. The review read the netlists, the
+sweep's waveforms across the mode change and the top bench's figures per sample, and one
+reviewer worked cases through the mode mux, the layout budgets and the model's chain. The
+status lines name the runs, all on the schematic, in the folders of `signoff sim` at the commit
+that brought the mode mux.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The specification's transmission-gate mux was not built. A mux after the doubler adds a
+       doubled-rate node and a delay-matched ring path, which lost pulses at codes 0 and 1 and
+       cost 0.15 to 0.2 mW.
+     - high
+     - lamina_tgmux on the tracking tap chooses the tap or a steady high, and a copy held by a tie
+       sits on the ring tap. Each is an input inverter, the transmission gate and an output
+       inverter, because a gate straight on the tap could not pass code 0 and an inverting mux
+       split the two kinds of cycle (doc/failures/core-mode-mux.md).
+     - sweep, duty and top at the four corners; benches/pulsewidth.sp at six ring phases
+   * - F2
+     - n3 runs back two stage pitches to R1 and on to T1, so a naive row gives it 3 to 7 fF more
+       than n1 and n2, and padding all three costs the top frequency.
+     - high
+     - The trial row keeps a 5.2 um stage pitch with each bank stacked across it, and runs n1, n2
+       and n3 on matched Metal3 tracks of 25 um. The route is about 3 fF, the schematic's estimate,
+       but the stage cell itself adds about 8 fF to each node (doc/ring-wire-route.md).
+     - open: the core's extracted wiring per net; sweep extracted at the slow corners
+   * - F3
+     - The doubled-rate nodes x1, x2 and the taper's nodes carry no wire estimate.
+     - medium
+     - The splitters, the doubler, the select and the taper are drawn as leaf cells. Their
+       extraction gives x1 1.93 fF, x2 1.91 fF, the taper's n1 1.80 fF and n2 3.01 fF against 1.5
+       fF, about a third of it in the devices' own contact strips.
+     - open: the core's edges at code 0 of each corner, extracted
+   * - F4
+     - A steady doubled pulse is about half a doubled period, so a bar of half the faster mode's
+       period fails a clean change.
+     - medium
+     - The bar is 90% of the doubled mode's narrowest steady pulse at the code in force after the
+       change. Where the change is to ring mode, that pulse is the doubled window's narrowest share
+       of its period before the change, taken on half the ring period after it.
+     - top: handover_ratio at every corner
+   * - F5
+     - The select's latch nodes float for half a ring period while trk_clk's edges couple onto them.
+     - medium
+     - benches/pulsewidth.sp prints each latch node's excursion while its latch is shut, as a share
+       of its distance from the next stage's switching point.
+     - benches/pulsewidth.sp at ff_1p32V_m20C code 0 and ss_1p08V_85C code 15
+   * - F6
+     - With one mux's gates on rails and the other's driven from lamina_select through a line, tap
+       edges kick the driven gates and split the kinds by 0.7 to 1.4 points at ff code 0.
+     - medium
+     - Each mux drives its gates from its own pair of inverters, and the held copy takes its
+       select from a tie through the same pair.
+     - benches/doubler.sp prints each mux's rise-minus-fall delay at code 0 of each corner
+   * - F7
+     - An open chain of three stages misses the ring's node routes by 3 to 16%.
+     - high
+     - lamina_chain will be the ring's own row cut at R1's input.
+     - open: model freq_err_pct
+   * - F8
+     - Extraction about triples the device count and lengthens every run.
+     - medium
+     - The first extracted top run at the fast corner is timed before the whole run, and the core
+       is extracted with Magic's merge of parallel devices if the budget is passed.
+     - open: the wall time of the whole run, in the README
+
+Status after the mode mux:
+
+- F1: sweep, duty and top hold their rows at the four corners, and power reads MUXPOWER at
+  typical. The mux adds 77 uW.
+- F2: open. The trial row's extraction gives n1 13.7 fF, n2 14.3 fF and n3 13.7 fF, of which the
+  route is about 3 fF and the stage cell about 8 fF of physical load, the rest being the
+  extraction's count of the node's metal as junction. A probe of the core puts the doubled top
+  frequency at the slow corners at 2.38 GHz with 8 fF on each ring node and 2.02 GHz with 14 fF
+  (doc/ring-wire-route.md).
+- F3: open. The drawn leaf cells' extraction (`make layout-check`, then `signoff extract
+  layout/cells.toml`) gives x1 1.93 fF, x2 1.91 fF, dbl_clk 0.90 fF and the taper's n1 1.80 fF and
+  n2 3.01 fF inside their cells, before any route between them. The doubler's true inputs carry
+  1.03 fF each and its complement inputs 1.06 fF and 1.07 fF.
+- F4: top reads handover_ratio HANDOVER.
+- F5: the worst stored node moves 0.29 V towards its next stage's switching point at tt (the
+  master, 0.46 of the distance), 0.27 V at ff_1p32V_m20C code 0 (the slave, 0.44) and 0.19 V at
+  ss_1p08V_85C code 15, the longest hold (the master, 0.32). sel itself moves by 36 mV at most.
+- F6: the two muxes' rise-minus-fall delays differ by 0.68 ps at tt, 0.86 ps and 0.93 ps at the
+  slow corners and 0.46 ps at ff. The difference is the same with both
+  selects tied, so it comes from the doubler behind the muxes and not from their gates. It stays
+  listed in signoff/pending (mux_edge_match).

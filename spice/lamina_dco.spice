@@ -18,11 +18,14 @@ xtrim1 t1 trim1 vdd vss sg13g2_buf_1
 xtrim2 t2 trim2 vdd vss sg13g2_buf_1
 * The half leg is on in normal operation and off while the detector runs the search.
 xhalf th det_en vdd vss sg13g2_inv_1
+xit0 t0b t0 vdd vss sg13g2_inv_1
+xit1 t1b t1 vdd vss sg13g2_inv_1
+xit2 t2b t2 vdd vss sg13g2_inv_1
+xith thb th vdd vss sg13g2_inv_1
 
 * CORE AND OUTPUT
 xdblbuf dbl_buf dbl vdd vss sg13g2_buf_1
-xcore b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th dbl_buf dbl_clk vdd vss lamina_core
-xout dbl_clk clk_out vdd vss lamina_outbuf
+xcore b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th t0b t1b t2b thb dbl_buf clk_out vdd vss lamina_core
 
 * DETECTOR
 xdet clk_out clk_ref det_en cmp vdd vss lamina_detector

@@ -1,10 +1,4 @@
-.subckt lamina_track n3 b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th sel trk_clk trk_tap vdd vss
-
-* TRIM COMPLEMENTS
-xit0 t0b t0 vdd vss sg13g2_inv_1
-xit1 t1b t1 vdd vss sg13g2_inv_1
-xit2 t2b t2 vdd vss sg13g2_inv_1
-xith thb th vdd vss sg13g2_inv_1
+.subckt lamina_track n3 b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th t0b t1b t2b thb sel trk_clk trk_tap vdd vss
 
 * TRACKING DELAY
 xtrk n3 trk_mid trk_clk b0 b1 b2 b3 bb0 bb1 bb2 bb3 t0 t1 t2 th t0b t1b t2b thb vdd vss lamina_vdi_track
