@@ -351,7 +351,7 @@ that brought the mode mux.
      - high
      - The trial row keeps a 5.2 um stage pitch with each bank stacked across it, and runs n1, n2
        and n3 on matched Metal3 tracks of 25 um. The route is about 3 fF, the schematic's estimate,
-       but the stage cell itself adds about 8 fF to each node (doc/ring-wire-route.md).
+       but the stage cells themselves add about 9 fF to each node (doc/ring-wire-route.md).
      - open: the core's extracted wiring per net; sweep extracted at the slow corners
    * - F3
      - The doubled-rate nodes x1, x2 and the taper's nodes carry no wire estimate.
@@ -398,7 +398,7 @@ Status after the mode mux:
 - F1: sweep, duty and top hold their rows at the four corners, and power reads MUXPOWER at
   typical. The mux adds 77 uW.
 - F2: open. The trial row's extraction gives n1 13.7 fF, n2 14.3 fF and n3 13.7 fF, of which the
-  route is about 3 fF and the stage cell about 8 fF of physical load, the rest being the
+  route is about 3 fF and the stage cells about 9 fF of physical load, the rest being the
   extraction's count of the node's metal as junction. A probe of the core puts the doubled top
   frequency at the slow corners at 2.38 GHz with 8 fF on each ring node and 2.02 GHz with 14 fF
   (doc/ring-wire-route.md).

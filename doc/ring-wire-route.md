@@ -19,7 +19,15 @@ The trial row was extracted with capacitance only (`make layout-check`, then `si
 - n2 carries 0.6 fF more than n1 and n3 (budget 0.3 fF), because it passes over the tracking cell and the far dummy.
 - The tracking nodes carry 0.92 (trk_clk) and 1.13 (trk_mid) of a ring node's wiring, against 0.75.
 
-Magic's extraction also books the output's Metal1 (9.2 um^2 and 88 um in the first cut, 5.1 um^2 per ring node with the stage's strap on Metal2) as the source junction of one bank device, because every bank device has its source and drain on the node. The kit's model takes that area as junction, which adds about 10 fF to the extracted stage output that is not there. An ngspice AC probe of one stage output at code 0 (not kept) reads 10.1 fF on the schematic, 28.1 fF on the first cut's extraction and 18.0 fF once each bank device is given its own diffusion. The physical node therefore carries about 8 fF more than the schematic, and the extraction as it stands about 18 fF more. signoff/pending lists this (extract_shared_terminal).
+Magic's extraction also books the output's Metal1 (9.2 um^2 and 88 um in the first cut, 3.6 um^2 and 46 um with the stage's strap on Metal2) as the source junction of one bank device, because every bank device has its source and drain on the node. The kit's model takes that area as junction. layout/extracted_view.py writes a view in which each such device carries only its own diffusion, computed by the kit's model from w and ng as for the schematic, and parallel fingers are merged. An ngspice AC probe of one stage output at code 0 and tt (not kept) reads:
+
+| Form of lamina_vdi | Output node |
+|---|---|
+| schematic | 10.1 fF |
+| Magic's extraction | 22.6 fF |
+| the project's view | 15.7 fF |
+
+Per ring node, the drawn cells therefore add about 5.6 fF on the driving stage's output and 3.6 fF of wiring on the two stage inputs and the tap, about 9 fF beyond the schematic's devices, on top of the route's 3 fF. signoff/pending lists the extraction's count (extract_shared_terminal).
 
 ## What dbl_top_slow keeps
 
@@ -33,4 +41,4 @@ A probe of the core at code 0 (the core and taper with static codes, not kept) p
 | 8 fF (6 fF) | 2.38 GHz | 2.40 GHz |
 | 14 fF (11 fF) | 2.02 GHz | 2.04 GHz |
 
-The floor of 2.4 GHz allows about 8 fF on each ring node beyond the schematic's devices, and the plan's 12% margin about 4 fF. The route's 3 fF fits that. The stage cell's own 8 fF (physical) does not. With both, about 11 fF, the drawn ring would run near 2.2 GHz doubled at the slow corners, between the probe's last two rows. The bank's layout must change before the core is assembled, and the coupling of the node's metal to the code lines is its largest part. Units of other shapes with the same gate area (w 0.4 um and l 0.6 um, or w 0.15 um and l 1.6 um) did not help: the wider unit doubles the bank's off-state load, and the narrower one would need tracking units below the minimum width.
+The floor of 2.4 GHz allows about 8 fF on each ring node beyond the schematic's devices, and the plan's 12% margin about 4 fF. The route's 3 fF fits that. The stage cells' own 9 fF does not. With both, about 12 fF, the drawn ring would run near 2.1 GHz doubled at the slow corners, between the probe's last two rows. The bank's layout must change before the core is assembled, and the coupling of the node's metal to the code lines is its largest part. Units of other shapes with the same gate area (w 0.4 um and l 0.6 um, or w 0.15 um and l 1.6 um) did not help: the wider unit doubles the bank's off-state load, and the narrower one would need tracking units below the minimum width.
