@@ -74,7 +74,8 @@ The project needs the tools below. They are on the machine image, and `.ci/run` 
 | `make check` | the test command of CI: build, `signoff run signoff/lamina.toml` whole, the project's own tests, then the pending list |
 | `make crossings` | outside CI: the block benches stage, core, doubler and detect at the crossings of the specification's ranges (`crossings/crossings.toml`), into `build/crossings/` |
 | `make layout` | draws the leaf cells and the trial stage row in Magic into `build/layout/` |
-| `make layout-check` | outside CI until the core is drawn: the kit's DRC, LVS and extraction of the drawn cells (`layout/cells.toml`) and the kit-rule script on each |
+| `make layout-check` | outside CI until the rows are judged on the drawn core: the kit's DRC, LVS and extraction of the leaf cells (`layout/cells.toml`) and of the core (`layout/core.toml`), the kit-rule script on each, and the core's own extracted view in `build/extracted_view/` |
+| `make plots` | writes `doc/lamina_core.png` from the drawn core with `doc/render_layout.py` |
 
 `bash .ci/run` runs `make check` on a clean clone.
 
@@ -87,7 +88,7 @@ The project needs the tools below. They are on the machine image, and `.ci/run` 
 | `rtl/` | lamina_trim, the power-up search |
 | `benches/` | ngspice benches: sweep, duty, detect, top, and the block benches stage, core, doubler and pulsewidth |
 | `crossings/` | the configuration of `make crossings` |
-| `layout/` | Magic Tcl for the drawn leaf cells and the trial stage row, the configuration of `make layout-check`, and `kit_rules.py`, our own measure of the kit's LU.b and wide-metal spacing rules |
+| `layout/` | Magic Tcl for the leaf cells, the trial stage row and the core (`lamina_core.tcl`), the configurations of `make layout-check`, `kit_rules.py`, our own measure of the kit's LU.b and wide-metal spacing rules, and `extracted_view.py`, which writes the project's own extracted view |
 | `measure/` | per-cycle frequency and duty from ngspice output (product code, tested in `tests/`) |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the generator, and the planted faults |
