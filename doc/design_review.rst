@@ -359,7 +359,7 @@ that brought the mode mux.
      - The splitters, the doubler, the select and the taper are drawn as leaf cells. Their
        extraction gives x1 1.93 fF, x2 1.91 fF, the taper's n1 1.80 fF and n2 3.01 fF against 1.5
        fF, about a third of it in the devices' own contact strips.
-     - open: the core's edges at code 0 of each corner, extracted
+     - the core's edges at code 0 of each corner, extracted (doc/core-extraction.md)
    * - F4
      - A steady doubled pulse is about half a doubled period, so a bar of half the faster mode's
        period fails a clean change.
@@ -397,15 +397,15 @@ Status after the mode mux:
 
 - F1: sweep, duty and top hold their rows at the four corners, and power reads MUXPOWER at
   typical. The mux adds 77 uW.
-- F2: open. The trial row's extraction gives n1 13.7 fF, n2 14.3 fF and n3 13.7 fF, of which the
-  route is about 3 fF and the stage cells about 9 fF of physical load, the rest being the
-  extraction's count of the node's metal as junction. A probe of the core puts the doubled top
-  frequency at the slow corners at 2.38 GHz with 8 fF on each ring node and 2.02 GHz with 14 fF
-  (doc/ring-wire-route.md).
-- F3: open. The drawn leaf cells' extraction (`make layout-check`, then `signoff extract
-  layout/cells.toml`) gives x1 1.93 fF, x2 1.91 fF, dbl_clk 0.90 fF and the taper's n1 1.80 fF and
-  n2 3.01 fF inside their cells, before any route between them. The doubler's true inputs carry
-  1.03 fF each and its complement inputs 1.06 fF and 1.07 fF.
+- F2: open. The core's extraction gives n1 13.8 fF, n2 14.4 fF and n3 13.7 fF. Of each, the route
+  is about 3 fF and the stage cells about 9 fF of physical load, the rest being the extraction's
+  count of the node's metal as junction. On the core's extracted view the doubled top frequency at
+  code 0 reads 2.30 GHz at ss_1p08V_m20C (doc/ring-wire-route.md, doc/core-extraction.md).
+- F3: the core is drawn with the taper. Its extraction gives x1 and x2 2.02 fF, dbl_clk 2.13 fF
+  and the taper's n1 1.83 fF and n2 3.05 fF against 1.5 fF, and the doubler's true and complement
+  inputs differ by 0.9 fF and 1.0 fF against 0.2 fF. Every doubled-rate edge at code 0 lies within
+  half the doubled half-period at the extracted core's own top frequency at the four corners, but
+  the extracted core's top frequency and duty miss (doc/core-extraction.md).
 - F4: top reads handover_ratio HANDOVER.
 - F5: the worst stored node moves 0.29 V towards its next stage's switching point at tt (the
   master, 0.46 of the distance), 0.27 V at ff_1p32V_m20C code 0 (the slave, 0.44) and 0.19 V at
@@ -414,3 +414,7 @@ Status after the mode mux:
   slow corners and 0.46 ps at ff. The difference is the same with both
   selects tied, so it comes from the doubler behind the muxes and not from their gates. It stays
   listed in signoff/pending (mux_edge_match).
+- F7: open. lamina_chain is not drawn yet.
+- F8: open. The project's extracted view merges the core's 618 extracted devices into 192
+  (layout/extracted_view.py, tested in tests/test_extracted_view.py). No run on the extracted core
+  is timed yet.

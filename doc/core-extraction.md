@@ -34,7 +34,7 @@ A probe of the core and 50 fF (core at one code and trim code from kit drivers, 
 | ff_1p32V_m20C | 6.92 / 5.91 GHz | 46.8%, 47.6% / 57.1%, 60.0% |
 
 - dbl_top_slow would read about 2.30 GHz on the extracted core, 4% under 2.4 GHz. The ring nodes' extra load slows the ring by 16% to 18% at every corner.
-- The duty at trim code 4 rises by about 11 points, because the tracking nodes carry more wiring than 0.75 of the ring's. The trim moves the duty by about 8 points over its whole range on the schematic, so it cannot bring the extracted core back to 50%.
+- The duty at trim code 4 rises by about 11 points, because the tracking nodes carry more wiring than 0.75 of the ring's. From trim code 4 the trim lowers the duty by about 3.5 points at most on the schematic (47.9% to 44.5% at trim code 7 at tt, duty bench), so it cannot bring the extracted core back to 50%.
 - The core alone draws 1.70 mW at tt, code 0, against 1.91 mW on the schematic, because it runs 16% slower.
 - Every node from the doubler to clk_out swings within 5% of both rails. At the extracted core's own top frequency every edge lies within half the doubled half-period, x2 rising in 77.9 ps against 108.6 ps at ss_1p08V_m20C and in 41.8 ps against 42.3 ps at ff_1p32V_m20C.
 
