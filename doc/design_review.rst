@@ -415,6 +415,7 @@ Status after the mode mux:
   selects tied, so it comes from the doubler behind the muxes and not from their gates. It stays
   listed in signoff/pending (mux_edge_match).
 - F7: open. lamina_chain is not drawn yet.
-- F8: open. The project's extracted view merges the core's 618 extracted devices into 192
-  (layout/extracted_view.py, tested in tests/test_extracted_view.py). No run on the extracted core
-  is timed yet.
+- F8: the project's extracted view merges the core's 618 extracted devices into 192
+  (layout/extracted_view.py, tested in tests/test_extracted_view.py). One top run on it took 371 s
+  of CPU at tt and 574 s at ff_1p32V_m20C, against 423 s and 651 s on the schematic
+  (doc/core-extraction.md), so no other step is needed for the run time.

@@ -38,4 +38,19 @@ A probe of the core and 50 fF (core at one code and trim code from kit drivers, 
 - The core alone draws 1.70 mW at tt, code 0, against 1.91 mW on the schematic, because it runs 16% slower.
 - Every node from the doubler to clk_out swings within 5% of both rails. At the extracted core's own top frequency every edge lies within half the doubled half-period, x2 rising in 77.9 ps against 108.6 ps at ss_1p08V_m20C and in 41.8 ps against 42.3 ps at ff_1p32V_m20C.
 
+## The whole macro on the extracted view
+
+The top bench ran on the extracted view in place of the schematic core, through a configuration that lists lamina_core with its layout and its extracted view (not kept), at two corners.
+
+| Corner | Top bench, schematic / extracted | CPU time of one run, schematic / extracted |
+|---|---|---|
+| tt_1p20V_27C | duty_worst 49.4% at trim code 3 / 54.6% at trim code 7 | 423 s / 371 s |
+| ff_1p32V_m20C | duty_worst 50.9% at trim code 3 / 55.2% at trim code 7 | 651 s / 574 s |
+
+- The search ends on trim code 7, the most drive the trim has, and the duty still reads 54.6% and 55.2%, outside the 46% to 54% of function and function_typical.
+- The start-up (2.4 ns and 1.4 ns) and the hand-over (ratio 1.00) hold.
+- The extracted view runs 12% faster than the schematic, because it merges the fingers and carries no estimated wire loads, so the extraction costs the sign-off no time (design review F8).
+
 The rows are still judged on the schematic, and signoff/pending lists the core (core_layout). Before they can be judged on the extraction, the stage cell's load on the ring nodes and the tracking cell's wiring must come down, and the doubler's inputs must be made mirror images.
+
+The tracking stages are a copy of the ring's at 0.75 of its bank, with units 0.15 um wide against 0.2 um. Their contacts, straps and trim legs do not scale with the units, so their wiring cannot come to 0.75 of a ring node's by drawing alone. A tracking bank scaled by the count of identical units, as the plan's rule on bank bits allows, would scale its wiring too.
