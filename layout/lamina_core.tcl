@@ -88,7 +88,7 @@ proc lamina_core {folder} {
     set track_width [core::width lamina_vdi_track]
     set trims [dict create]
     foreach name {t0 t1 t2 th t0b t1b t2b thb} {
-        dict set trims $name [lindex [core::pin lamina_vdi_track $name] 1]
+        dict set trims $name [core::pin lamina_vdi_track $name]
     }
     set pins [dict create]
     foreach {cell names} {
@@ -214,8 +214,11 @@ proc lamina_core {folder} {
         n2 [list [expr {$x_r2 + $out}] [expr {$x_r3 + $in}] [expr {$x_dr + $in}]] \
         n3 [list [expr {$x_r3 + $out}] [expr {$x_r1 + $in}] [expr {$x_t + $track_in}]] \
         trk [list [expr {$x_t + $track_out}]]]
-    # Neighbouring tracks 0.22 um apart coupled 3 to 5 fF over the row.
-    set tracks [dict create n1 1 n2 3 n3 5 trk 2]
+    # Neighbouring metal3 tracks 0.22 um apart coupled 3 to 5 fF over the
+    # row. n1 and n3 take the channel's outer tracks, n2 runs half way
+    # between them on metal4, and trk shares n1's track beyond n1's end.
+    set tracks [dict create n1 0 n2 2.5 n3 5 trk 0]
+    set layers [dict create n1 m3 n2 m4 n3 m3 trk m3]
     set spans [dict create]
     set longest 0
     dict for {node xs} $stubs {
@@ -232,16 +235,29 @@ proc lamina_core {folder} {
             if {$high <= 0.4 + $longest} {set low 0.4}
             set high [expr {$low + $longest}]
         }
-        set y [lindex $channel [dict get $tracks $node]]
-        lamina::wire m3 0.2 $low $y $high $y
-        foreach x $xs {lamina::via m2 m3 $x $y}
+        set y [expr {[lindex $channel 0] + 0.42 * [dict get $tracks $node]}]
+        set layer [dict get $layers $node]
+        lamina::wire $layer 0.2 $low $y $high $y
+        foreach x $xs {
+            lamina::wire m2 0.2 $x [lindex $channel 0] $x $y
+            lamina::via m2 $layer $x $y
+            if {$layer eq "m4"} {
+                lamina::rect m4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+            }
+        }
         dict set spans $node [list $low $high]
 
         # tap input straight up on metal4
         set xa [dict get $taps_a $node]
-        lamina::via m3 m4 $xa $y
+        # trk's riser starts on metal3 above n2's track
+        set y_riser $y
+        if {$node eq "trk"} {
+            set y_riser [expr {[lindex $channel 0] + 0.42 * 4}]
+            lamina::wire m3 0.2 $xa $y $xa $y_riser
+        }
+        if {$layer eq "m3"} {lamina::via m3 m4 $xa $y_riser}
         lamina::via m3 m4 $xa $ya
-        lamina::wire m4 0.2 $xa $y $xa $ya
+        lamina::wire m4 0.2 $xa $y_riser $xa $ya
     }
 
     # TAP ENABLES
@@ -353,8 +369,19 @@ proc lamina_core {folder} {
         lamina::rect m2 [expr {$x - 0.15}] [expr {$y_stage_vdd - 0.19}] [expr {$x + 0.15}] [expr {$y_one + 0.6}]
     }
     set y_tap_vss [expr {$tap_top - 0.2}]
+    # The second row's vdd rail runs on metal1 past the select to the strap
+    # over the right dummy.
+    set x_vdd [expr {$x_dr + 3.15}]
+    set sel_right [expr {$x_sel + [core::width lamina_select]}]
+    load lamina_core
+    if {$x_vdd + 0.5 > $sel_right} {
+        lamina::rect m1 [expr {$sel_right - 0.1}] [expr {$y_two + 5.44}] [expr {$x_vdd + 0.5}] [expr {$y_two + 6.04}]
+        set from_vdd m1
+    } else {
+        set from_vdd m2
+    }
     set straps [list \
-        [expr {$x_dr + 3.15}] [list $y_stage_vdd m1 [expr {$y_two + 5.74}] m2] \
+        $x_vdd [list $y_stage_vdd m1 [expr {$y_two + 5.74}] $from_vdd] \
         [expr {$ring_width + 0.3}] [list 0.25 m2 $y_tap_vss m1 [expr {$y_one + 5.74}] m2] \
         [expr {$x_dr - 0.3}] [list 0.25 m2 $y_tap_vss m1 [expr {$y_two + 0.3}] m2]]
     foreach {x stacks} $straps {
@@ -377,7 +404,8 @@ proc lamina_core {folder} {
         }
     }
     foreach name {t0 t1 t2 th t0b t1b t2b thb} {
-        lappend labels $name m3 [expr {$x_t + 2.5}] [dict get $trims $name]
+        lassign [dict get $trims $name] x y
+        lappend labels $name m3 [expr {$x_t + $x}] $y
     }
     lappend labels dbl m1 {*}[core::at select {*}[dict get $pins lamina_select.dbl]]
     lappend labels clk_out m2 {*}[core::at outbuf {*}[dict get $pins lamina_outbuf.out]]

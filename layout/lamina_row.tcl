@@ -1,9 +1,9 @@
 # Trial row: dummy, R1, R2, R3, the tracking cell, dummy, all facing the same
 # way, with the four taps flipped on top. The dummies take n1 (left) and n2
 # (right) and have their banks tied off in the gap beside them. Each ring
-# node has its own channel track on metal3, every other track, all as long
-# as n2, the longest. n1 and n3 start at the row's left end, so each of the
-# three shares about the same length with its neighbours.
+# node has its own channel track, all as long as n2, the longest. n1 and n3
+# start at the row's left end, so each of the three shares about the same
+# length with its neighbours.
 source [file join [file dirname [info script]] lamina_vdi.tcl]
 
 proc lamina_row {folder} {
@@ -35,7 +35,7 @@ proc lamina_row {folder} {
     set trims [dict create]
     foreach name {t0 t1 t2 th t0b t1b t2b thb} {
         findlabel $name
-        dict set trims $name [lindex [box values] 1]
+        dict set trims $name [lrange [box values] 0 1]
     }
     load lamina_tap
     select top cell
@@ -110,8 +110,11 @@ proc lamina_row {folder} {
         n2 [list [expr {$x_r2 + $out}] [expr {$x_r3 + $in}] [expr {$x_dr + $in}]] \
         n3 [list [expr {$x_r3 + $out}] [expr {$x_r1 + $in}] [expr {$x_t + $track_in}]] \
         trk [list [expr {$x_t + $t1_width + $track_out}]]]
-    # Neighbouring tracks 0.22 um apart coupled 3 to 5 fF over the row.
-    set tracks [dict create n1 1 n2 3 n3 5 trk 2]
+    # Neighbouring metal3 tracks 0.22 um apart coupled 3 to 5 fF over the
+    # row. n1 and n3 take the channel's outer tracks, n2 runs half way
+    # between them on metal4, and trk shares n1's track beyond n1's end.
+    set tracks [dict create n1 0 n2 2.5 n3 5 trk 0]
+    set layers [dict create n1 m3 n2 m4 n3 m3 trk m3]
     set spans [dict create]
     set longest 0
     dict for {node xs} $stubs {
@@ -127,17 +130,30 @@ proc lamina_row {folder} {
             if {$high <= 0.4 + $longest} {set low 0.4}
             set high [expr {$low + $longest}]
         }
-        set y [lindex $channel [dict get $tracks $node]]
-        lamina::wire m3 0.2 $low $y $high $y
-        foreach x $xs {lamina::via m2 m3 $x $y}
+        set y [expr {[lindex $channel 0] + 0.42 * [dict get $tracks $node]}]
+        set layer [dict get $layers $node]
+        lamina::wire $layer 0.2 $low $y $high $y
+        foreach x $xs {
+            lamina::wire m2 0.2 $x [lindex $channel 0] $x $y
+            lamina::via m2 $layer $x $y
+            if {$layer eq "m4"} {
+                lamina::rect m4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+            }
+        }
         dict set spans $node [list $low $high]
 
         # tap input straight up on metal4
         set xa [dict get $taps_a $node]
         set ya [expr {$height + $tap_height - $tap_a_y}]
-        lamina::via m3 m4 $xa $y
+        # trk's riser starts on metal3 above n2's track
+        set y_riser $y
+        if {$node eq "trk"} {
+            set y_riser [expr {[lindex $channel 0] + 0.42 * 4}]
+            lamina::wire m3 0.2 $xa $y $xa $y_riser
+        }
+        if {$layer eq "m3"} {lamina::via m3 m4 $xa $y_riser}
         lamina::via m3 m4 $xa $ya
-        lamina::wire m4 0.2 $xa $y $xa $ya
+        lamina::wire m4 0.2 $xa $y_riser $xa $ya
     }
 
     # TAP SUPPLIES
@@ -167,19 +183,20 @@ proc lamina_row {folder} {
         }
     }
     foreach name {t0 t1 t2 th t0b t1b t2b thb} {
-        set y [dict get $trims $name]
-        lamina::rect m3 [expr {$x_t + 2.4}] [expr {$y - 0.1}] [expr {$x_t + 2.6}] [expr {$y + 0.1}]
-        lamina::pin $name m3 [expr {$x_t + 2.5}] $y
+        lassign [dict get $trims $name] x y
+        set x [expr {$x_t + $x}]
+        lamina::rect m3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        lamina::pin $name m3 $x $y
     }
     foreach node {n1 n2 n3 trk} {
-        set y [lindex $channel [dict get $tracks $node]]
+        set y [expr {[lindex $channel 0] + 0.42 * [dict get $tracks $node]}]
         lassign [dict get $spans $node] low
         set vias [concat [dict get $stubs $node] [dict get $taps_a $node]]
         set x [expr {$low + 0.3}]
         while {[tcl::mathfunc::min {*}[lmap v $vias {expr {abs($v - $x)}}]] < 0.3} {
             set x [expr {$x + 0.1}]
         }
-        lamina::pin $node m3 $x $y
+        lamina::pin $node [dict get $layers $node] $x $y
     }
     foreach node {n1 n2 n3 trk} index {1 2 3 4} {
         set x [expr {[dict get $x_tap $node] + $tap_y_x}]

@@ -186,15 +186,24 @@ proc lamina::stage {x0 sizes} {
     set yout [expr {$yinv + 0.1}]
     set ygate [expr {$yinv + 0.67}]
     set stub_top [expr {[lindex $channel end] + 0.15}]
+    # A stub whose node takes a lower track stops there. Tracks count up from
+    # the channel's lowest, and one below zero lies under the channel.
+    set in_top $stub_top
+    set out_top $stub_top
+    foreach pin {in out} {
+        if {[dict exists $sizes ${pin}_track]} {
+            set ${pin}_top [expr {[lindex $channel 0] + 0.42 * [dict get $sizes ${pin}_track] + 0.1}]
+        }
+    }
     foreach x [list $ibx $ipx] {
         via m1 m2 $x $yout horz
     }
     wire m2 0.2 $ibx $yout $ipx $yout
-    wire m2 0.2 $xout $yout $xout $stub_top
+    wire m2 0.2 $xout $yout $xout $out_top
     rect m1 [expr {$ibx - $inv_pitch}] [expr {$yinv + $strip_n}] [expr {$xs - 0.27}] [expr {$yinv + 0.775}]
     rect m1 [expr {$xs - 0.27}] [expr {$yinv + 0.565}] [expr {$ipx + $inv_pitch}] [expr {$yinv + 0.775}]
     via m1 m2 $xin $ygate horz
-    wire m2 0.2 $xin $ygate $xin $stub_top
+    wire m2 0.2 $xin $ygate $xin $in_top
     dict set places in $xin
     dict set places out $xout
     dict set places yout $yout
@@ -216,11 +225,13 @@ proc lamina::stage {x0 sizes} {
 
 proc lamina_vdi {folder} {
     lamina::begin lamina_vdi
-    set sizes {unit 0.2 decap 0.6 ln 1.2 lp 1.0 inv_n 0.815 inv_p 0.9}
+    # The stubs stop at the lowest channel track, and the row carries each
+    # node's stubs on up to its own track.
+    set sizes {unit 0.2 decap 0.6 ln 1.2 lp 1.0 inv_n 0.815 inv_p 0.9 in_track 0 out_track 0}
     set places [lamina::stage 0 $sizes]
     set width [dict get $places width]
     set height [dict get $places height]
-    set pin_y [lindex [dict get $places channel] 2]
+    set pin_y [expr {[lindex [dict get $places channel] 0] - 0.3}]
 
     lamina::pin in m2 [dict get $places in] $pin_y
     lamina::pin out m2 [dict get $places out] $pin_y
