@@ -395,8 +395,8 @@ that brought the mode mux.
 
 Status after the mode mux:
 
-- F1: sweep, duty and top hold their rows at the four corners, and power reads MUXPOWER at
-  typical. The mux adds 77 uW.
+- F1: sweep, duty and top hold their rows at the four corners in the whole sign-off run at
+  560a4d6, and power reads 1.93 mW at typical, 77 uW more than without the muxes.
 - F2: open. The core's extraction gives n1 13.8 fF, n2 14.4 fF and n3 13.7 fF. Of each, the route
   is about 3 fF and the stage cells about 9 fF of physical load, the rest being the extraction's
   count of the node's metal as junction. On the core's extracted view the doubled top frequency at
@@ -406,7 +406,8 @@ Status after the mode mux:
   inputs differ by 0.9 fF and 1.0 fF against 0.2 fF. Every doubled-rate edge at code 0 lies within
   half the doubled half-period at the extracted core's own top frequency at the four corners, but
   the extracted core's top frequency and duty miss (doc/core-extraction.md).
-- F4: top reads handover_ratio HANDOVER.
+- F4: top reads handover_ratio 0.94 at tt, 0.99 and 0.96 at the slow corners and 0.94 at ff, and
+  at least 0.91 in the eight samples (whole sign-off run at 560a4d6).
 - F5: the worst stored node moves 0.29 V towards its next stage's switching point at tt (the
   master, 0.46 of the distance), 0.27 V at ff_1p32V_m20C code 0 (the slave, 0.44) and 0.19 V at
   ss_1p08V_85C code 15, the longest hold (the master, 0.32). sel itself moves by 36 mV at most.

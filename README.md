@@ -25,30 +25,36 @@ Every ring node and the tracking output are tapped by the same NAND2 cell. Its t
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), made by the whole sign-off run of `.ci/run` on a clean clone of commit 1778e8a (`signoff run signoff/lamina.toml`, runs in `build/signoff/lamina/spec`); the later commits change only documents, the reasons in `signoff/pending` and the notes beside the select's devices. That run took 30 minutes on 8 cores against an aim of 25 (22 minutes for the rows, then 8 for the planted faults), and ended with SIGNOFF OPEN (doc/run-time.md).
+Every figure below comes from the schematic, made by the whole sign-off run of `.ci/run` on a clean clone of commit 560a4d6 with an empty HOME (`signoff run signoff/lamina.toml`, runs in `build/signoff/lamina/spec`). The later commits change only the layout, which CI does not run yet, and documents. That run took 33 minutes on 8 cores (26 for the rows, then 7 for the planted faults) and 172 CPU-minutes, and ended with SIGNOFF OPEN. Layout checks and layout probes ran beside it on the same machine for part of that time.
 
 | Row | Limit | Typical | Other corners | Status |
 |---|---|---|---|---|
 | dbl_top_slow | at least 2.4 GHz at the slow corners | | 2.79 GHz (ss, -20 C), 2.82 GHz (ss, 85 C) | met |
-| ring_range | at least 2.1 | 2.89 | 2.52, 2.66, 3.12 (ff) | met |
+| ring_range | at least 2.1 | 2.89 | 2.96, 2.60, 3.12 (ff) | met |
 | ring_monotonic | 0 reversals | 0 | 0, 0, 0 | met |
 | dbl_monotonic | 0 reversals | 0 | 0, 0, 0 | met |
-| power | at most 2 mW, typical | 1.85 mW | | met |
-| duty_trimmed | 47% to 53% | 49.1% | 51.9%, 48.6%, 49.1% | met |
-| duty_untrimmed | printed | 45.9% | 45.0%, 46.3%, 46.0% | printed |
-| duty_mismatch | 46% to 54%, 8 samples | 46.4% to 56.6% | | missed |
+| power | at most 2 mW, typical | 1.93 mW | | met |
+| duty_trimmed | 47% to 53% | 49.3% | 52.4%, 49.2%, 49.0% | met |
+| duty_untrimmed | printed | 46.9% | 45.7%, 46.8%, 46.4% | printed |
+| duty_mismatch | 46% to 54%, 8 samples | 44.8% to 55.7% | | missed |
 | detector_sign | 0 wrong decisions | 0 | 0, 0, 0 | met |
-| function_typical | 46% to 54% | 49.1% | | met |
-| function | 46% to 54% | 49.1% | 51.3%, 48.6%, 49.2% | met |
-| startup | at most 20 ns | 2.4 ns | 6.7 ns, 4.5 ns, 1.4 ns | met |
+| function_typical | 46% to 54% | 49.4% | | met |
+| function | 46% to 54% | 49.4% | 52.4%, 49.2%, 50.9% | met |
+| startup | at most 20 ns | 2.5 ns | 6.9 ns, 4.7 ns, 1.4 ns | met |
 | model_frequency, search_code, search_time | | | | not built |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_routed | | | | not built |
 
 The other corners are ss_1p08V_m20C, ss_1p08V_85C and ff_1p32V_m20C, in that order. A worst duty is the value farthest from 50%, with its sign.
 
-Every code is whole in both modes at every corner, and the doubled top code runs at 4.54 GHz at typical and 6.93 GHz at ff_1p32V_m20C. ring_range at typical fell from 3.07 to 2.89 with the select's own cell. Its ring-mode window at code 0 is the first of the sweep, and with the kit-cell select it read 2.41 GHz while half the doubled frequency was 2.27 GHz. The sweep now reads 2.27 GHz there. After the best trim at code 8 the duty bench holds all 16 codes within 49.1% to 49.5% at typical, 50.7% to 51.9% at ss_1p08V_m20C, 48.6% to 49.6% at ss_1p08V_85C and 49.1% to 50.3% at ff_1p32V_m20C. After the power-up search (9 reference cycles) the top bench reads 49.1% to 49.5% over the 16 codes at typical with trim code 3. The detector's own offset is within 0.11% of duty at every corner (detect: offset_pct), and the duty step between codes 7 and 8 stays within -0.27% and +0.09% over the eight samples (top: duty_step_7_8).
+Every code is whole in both modes at every corner, and the doubled top code runs at 4.53 GHz at typical and 6.91 GHz at ff_1p32V_m20C. The mode muxes cost 77 uW of the 1.93 mW. After the power-up search (9 reference cycles) the top bench reads 49.4% at typical with trim code 3 and 52.4% at ss_1p08V_m20C with trim code 2. The detector's own offset is within 0.11% of duty at every corner (detect: offset_pct). Across each change of dbl the narrowest clk_out pulse is at least 0.94 of the doubled mode's narrowest steady pulse at the code then in force at every corner, and at least 0.91 in the samples (top: handover_ratio).
 
-Over the eight mismatch samples, five hold every code within 46% to 54%. Samples 1, 4 and 5 read 54.7%, 55.6% and 56.6%, all at code 0, where a time offset between the ring and tracking paths returns after the ratio trim and the output buffer multiplies it (doc/design_review.rst, E3 and E4). Codes 1 to 15 hold 46.8% to 53.8% in every sample. The narrowest clk_out pulse of the top bench is 104.5 ps at typical and at least 84.8 ps in the samples. At ff_1p32V_m20C it is 66.5 ps, the first doubled pulse after the change to doubled mode, against 70.4 ps in steady operation, because the output taper does not settle within a doubled half-period there (doc/design_review.rst, E3). At ss_1p08V_m20C it is 142.4 ps, during the oscillator's start-up. `signoff/pending` lists every open row and part with its reason, and `make check` prints it.
+Over the eight mismatch samples, five hold every code within 46% to 54%. Samples 1, 5 and 8 read 44.8%, 55.7% and 54.7%, all at code 0, where a time offset between the ring and tracking paths returns after the ratio trim and the output buffer multiplies it (doc/design_review.rst, E3 and E4). Codes 1 to 15 hold 46.5% to 53.0% in every sample, and the duty step between codes 7 and 8 stays within -0.31% and +0.24%. `signoff/pending` lists every open row and part with its reason, and `make check` prints it.
+
+## Layout
+
+![The drawn core](doc/lamina_core.png)
+
+The core (ring, tracking chain, taps, mode muxes, splitters, doubler, select and output taper) is drawn in Magic Tcl (`layout/lamina_core.tcl`, 44.8 um by 49.6 um) and passes the kit's DRC, LVS and the project's kit-rule script, outside CI (`make layout-check`). So does lamina_chain, the ring's row cut at R1's input. The rows are still judged on the schematic: on the core's extracted view the doubled top frequency at code 0 reads 2.42 GHz at ss_1p08V_m20C, and the duty at trim code 4 reads about 56% against 46% to 47% on the schematic, because the tracking nodes carry about as much wiring as the ring nodes and not 0.75 of it (doc/ring-wire-route.md, doc/core-extraction.md).
 
 ## Tools
 
@@ -74,7 +80,7 @@ The project needs the tools below. They are on the machine image, and `.ci/run` 
 | `make check` | the test command of CI: build, `signoff run signoff/lamina.toml` whole, the project's own tests, then the pending list |
 | `make crossings` | outside CI: the block benches stage, core, doubler and detect at the crossings of the specification's ranges (`crossings/crossings.toml`), into `build/crossings/` |
 | `make layout` | draws the leaf cells and the trial stage row in Magic into `build/layout/` |
-| `make layout-check` | outside CI until the rows are judged on the drawn core: the kit's DRC, LVS and extraction of the leaf cells (`layout/cells.toml`) and of the core (`layout/core.toml`), the kit-rule script on each, and the core's own extracted view in `build/extracted_view/` |
+| `make layout-check` | outside CI until the rows are judged on the drawn core: the kit's DRC, LVS and extraction of the leaf cells (`layout/cells.toml`), the core (`layout/core.toml`) and the chain (`layout/chain.toml`), the kit-rule script on each, and the core's own extracted view in `build/extracted_view/` |
 | `make plots` | writes `doc/lamina_core.png` from the drawn core with `doc/render_layout.py` |
 
 `bash .ci/run` runs `make check` on a clean clone.
@@ -88,7 +94,7 @@ The project needs the tools below. They are on the machine image, and `.ci/run` 
 | `rtl/` | lamina_trim, the power-up search |
 | `benches/` | ngspice benches: sweep, duty, detect, top, and the block benches stage, core, doubler and pulsewidth |
 | `crossings/` | the configuration of `make crossings` |
-| `layout/` | Magic Tcl for the leaf cells, the trial stage row and the core (`lamina_core.tcl`), the configurations of `make layout-check`, `kit_rules.py`, our own measure of the kit's LU.b and wide-metal spacing rules, and `extracted_view.py`, which writes the project's own extracted view |
+| `layout/` | Magic Tcl for the leaf cells, the trial stage row, the core (`lamina_core.tcl`) and the chain (`lamina_chain.tcl`), the configurations of `make layout-check`, `kit_rules.py`, our own measure of the kit's LU.b and wide-metal spacing rules, and `extracted_view.py`, which writes the project's own extracted view |
 | `measure/` | per-cycle frequency and duty from ngspice output (product code, tested in `tests/`) |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the generator, and the planted faults |
