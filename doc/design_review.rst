@@ -397,10 +397,11 @@ Status after the mode mux:
 
 - F1: sweep, duty and top hold their rows at the four corners in the whole sign-off run at
   560a4d6, and power reads 1.93 mW at typical, 77 uW more than without the muxes.
-- F2: open. The core's extraction gives n1 13.8 fF, n2 14.4 fF and n3 13.7 fF. Of each, the route
-  is about 3 fF and the stage cells about 9 fF of physical load, the rest being the extraction's
-  count of the node's metal as junction. On the core's extracted view the doubled top frequency at
-  code 0 reads 2.30 GHz at ss_1p08V_m20C (doc/ring-wire-route.md, doc/core-extraction.md).
+- F2: open. The core's extraction gives n1 12.8 fF, n2 13.0 fF and n3 13.1 fF, equal within
+  0.3 fF but four times the 3 fF of the plan. The route is about 3 fF and the rest sits inside the
+  cells, mostly on the bank columns' contacts and strap. On the core's extracted view the doubled
+  top frequency at code 0 reads 2.42 GHz at ss_1p08V_m20C (doc/ring-wire-route.md,
+  doc/core-extraction.md).
 - F3: the core is drawn with the taper. Its extraction gives x1 and x2 2.02 fF, dbl_clk 2.13 fF
   and the taper's n1 1.83 fF and n2 3.05 fF against 1.5 fF, and the doubler's true and complement
   inputs differ by 0.9 fF and 1.0 fF against 0.2 fF. Every doubled-rate edge at code 0 lies within

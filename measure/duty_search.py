@@ -35,10 +35,22 @@ def levels(counting, held, prefix, bits, vdd):
     return " ".join(text)
 
 
+def defined_cells(netlist):
+    """Subcircuits that signoff's netlist defines, such as a drawn cell's extracted view."""
+    try:
+        with open(netlist) as handle:
+            return {line.split()[1] for line in handle if line.lower().startswith(".subckt ") and len(line.split()) > 1}
+    except OSError as error:
+        raise wf.MeasureError(f"cannot read {netlist}: {error}") from error
+
+
 def write_deck(path, template, header, netlist, root, code_levels, trim_levels, stop):
     lines = template.rstrip().splitlines()
     if len(lines) < 2 or lines[-1].strip().lower() != ".end":
         raise wf.MeasureError("benches/duty.sp must end with .end")
+    # A level that signoff's netlist already holds, drawn and extracted, is not read again.
+    drawn = defined_cells(netlist)
+    lines = [line for line in lines if not any(line.strip() == f".include $ROOT/spice/{cell}.spice" for cell in drawn)]
     body = "\n".join(lines[1:-1]).replace("$ROOT", root)
     body, code_count = re.subn(r"^\.param c0lo=.*$", f".param {code_levels}", body, flags=re.M)
     body, trim_count = re.subn(r"^\.param t0lo=.*$", f".param {trim_levels}", body, flags=re.M)

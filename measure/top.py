@@ -129,8 +129,10 @@ def measure(columns, vdd):
     if not widths:
         raise wf.MeasureError("no clk_out pulse after start-up")
 
+    # Before its reset is released the trim logic's outputs are those of a simulated model that has
+    # not yet been clocked, so only the changes of dbl after the release count.
     mode = wf.crossings(time, controls["dbl"], vdd / 2)
-    changes = sorted(moment for moment in mode[0] + mode[1] if moment > settled_at)
+    changes = sorted(moment for moment in mode[0] + mode[1] if moment > max(settled_at, released[0]))
     ratio, narrowest = handover(time, clock, vdd, wf.windows(time, controls, vdd / 2), changes)
 
     figures = {

@@ -189,6 +189,14 @@ def test_top_handover_runt(first, second):
     assert figures["handover_ratio"] == pytest.approx(expected, abs=0.01)
 
 
+def test_top_ignores_dbl_before_reset_release():
+    columns = top_columns()
+    glitch = [VDD if not 6e-9 <= moment < 6.1e-9 else 0.0 for moment in columns["time"]]
+    columns["v(dbl)"] = [low if moment < 10e-9 else value for moment, low, value in zip(columns["time"], glitch, columns["v(dbl)"])]
+    figures, _, _ = top.measure(columns, VDD)
+    assert figures["handover_ratio"] == pytest.approx(1.0, abs=0.01)
+
+
 def test_top_without_a_change_of_dbl_fails():
     columns = top_columns()
     columns["v(dbl)"] = [VDD] * len(columns["time"])
@@ -258,8 +266,35 @@ def test_levels_hold_and_count():
 
 
 def test_deck_without_levels_fails(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* cells\n")
     with pytest.raises(wf.MeasureError):
-        duty_search.write_deck(tmp_path / "deck.sp", "title\nr1 a 0 1\n.end\n", "h", "n", "/root", "", "", 1e-9)
+        duty_search.write_deck(tmp_path / "deck.sp", "title\nr1 a 0 1\n.end\n", "h", netlist, "/root", "", "", 1e-9)
+
+
+DUTY_TEMPLATE = """title
+.include $ROOT/spice/lamina_core.spice
+.include $ROOT/spice/lamina_dco.spice
+.param c0lo=0 c0hi=0
+.param t0lo=0 t0hi=0
+.end
+"""
+
+
+@pytest.mark.parametrize("defined, kept", [("", True), (".subckt lamina_core a b\nr1 a b 1\n.ends\n", False)])
+def test_deck_reads_a_drawn_level_from_the_netlist(tmp_path, defined, kept):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* cells\n.subckt lamina_xor a y\nr1 a y 1\n.ends\n" + defined)
+    deck = tmp_path / "deck.sp"
+    duty_search.write_deck(deck, DUTY_TEMPLATE, "header", netlist, "/root", "c0lo=1 c0hi=1", "t0lo=1 t0hi=1", 1e-9)
+    text = deck.read_text()
+    assert (".include /root/spice/lamina_core.spice" in text) == kept
+    assert ".include /root/spice/lamina_dco.spice" in text
+
+
+def test_deck_without_its_netlist_fails(tmp_path):
+    with pytest.raises(wf.MeasureError):
+        duty_search.write_deck(tmp_path / "deck.sp", DUTY_TEMPLATE, "h", tmp_path / "none.spice", "/root", "c0lo=1 c0hi=1", "t0lo=1 t0hi=1", 1e-9)
 
 
 def duty_columns(first_start_duty):
