@@ -12,8 +12,8 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 LAYOUT_CELLS := lamina_tap lamina_vdi lamina_vdi_track lamina_tgmux lamina_split lamina_xor lamina_select lamina_outbuf lamina_row lamina_chain lamina_core
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
-.PHONY: all netlist rtl sim test check pending crossings layout layout-check plots clean
-all: netlist rtl
+.PHONY: all netlist rtl view sim test check pending crossings layout layout-check plots clean
+all: netlist rtl view
 
 netlist: $(NETLISTS)
 
@@ -30,7 +30,7 @@ build/lamina_trim: rtl/lamina_trim.sv
 	iverilog -g2012 -Wall -o $@ $<
 
 # LAYOUT
-# The drawn leaf cells and the trial stage row, outside CI until the core is drawn.
+# Every drawn cell. CI uses the core; the other cells and the chain are checked by layout-check.
 layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl layout/doubled_common.tcl layout/draw.tcl
@@ -48,15 +48,23 @@ build/netlist/lamina_core.spice: $(CORE_LEVELS)
 	@mkdir -p build/netlist
 	cat $(CORE_LEVELS) | grep -v -i -e '^\.include' -e '^c' > $@
 
-layout-check: netlist layout build/netlist/lamina_core.spice
-	signoff run layout/cells.toml --only drc,lvs,pex
-	signoff run layout/core.toml --only drc,lvs,pex
-	signoff run layout/chain.toml --only drc,lvs,pex
-	for cell in $(LAYOUT_CELLS); do $(PYTHON) layout/kit_rules.py build/layout/$$cell.gds $$cell || exit 1; done
+# The core and the chain are simulated as the project's own extracted views of Magic's extraction.
+view: build/extracted_view/lamina_core.spice build/extracted_view/lamina_chain.spice
+
+build/extracted_view/lamina_core.spice: build/layout/lamina_core.gds build/netlist/lamina_core.spice $(NETLISTS)
 	signoff extract layout/core.toml lamina_core
+	@mkdir -p build/extracted_view
+	$(PYTHON) layout/extracted_view.py build/extracted/lamina_core.spice $@
+
+build/extracted_view/lamina_chain.spice: build/layout/lamina_chain.gds layout/lamina_chain.spice $(NETLISTS)
 	signoff extract layout/chain.toml lamina_chain
 	@mkdir -p build/extracted_view
-	$(PYTHON) layout/extracted_view.py build/extracted/lamina_core.spice build/extracted_view/lamina_core.spice
+	$(PYTHON) layout/extracted_view.py build/extracted/lamina_chain.spice $@
+
+layout-check: netlist layout view
+	signoff run layout/cells.toml --only drc,lvs,pex
+	signoff run layout/chain.toml --only drc,lvs,pex
+	for cell in $(LAYOUT_CELLS); do $(PYTHON) layout/kit_rules.py build/layout/$$cell.gds $$cell || exit 1; done
 
 # The layout picture in doc/, written from the drawn core.
 plots: build/layout/lamina_core.gds
@@ -89,6 +97,9 @@ pending:
 
 check: all
 	signoff run $(CONFIG)
+	signoff run signoff/lamina_core.toml
+	signoff run signoff/lamina_chain.toml
+	$(PYTHON) layout/kit_rules.py build/layout/lamina_core.gds lamina_core
 	$(MAKE) test
 	$(MAKE) pending
 

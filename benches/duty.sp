@@ -45,9 +45,11 @@ xdco code0 code1 code2 code3 dbl trim0 trim1 trim2 det_en clk_ref clk_out cmp vd
 cload clk_out 0 50f
 
 * A ring started from its operating point takes about 10 ns to leave it, so one node starts low.
+* The node carries its name in the core's extracted view, which the sign-off simulates; a run on
+* the schematic core names it xring.n1.
 * measure/duty_search.py starts the run from these values and not from an operating
 * point, which ngspice could not find at ss_1p08V_m20C.
-.ic v(xdco.xcore.xring.n1)=0
+.ic v(xdco.xcore.xring_n1)=0
 
 .control
 save v(clk_out) v(code0) v(code1) v(code2) v(code3) v(trim0) v(trim1) v(trim2)

@@ -3,7 +3,7 @@ lamina-clock sweep: codes 0 to 15 in ring mode, then in doubled mode, trim at re
 .include $ROOT/spice/lamina_detector.spice
 .include $ROOT/spice/lamina_dco.spice
 
-.param dwell=5n lead=3n edge=50p
+.param dwell=5n lead=6n edge=50p
 
 * SUPPLIES
 vmacro vdd 0 {vdd}
@@ -46,15 +46,17 @@ xdco code0 code1 code2 code3 dbl trim0 trim1 trim2 det_en clk_ref clk_out cmp vd
 cload clk_out 0 50f
 
 * A ring started from its operating point takes about 10 ns to leave it, so one node starts low.
+* The node carries its name in the core's extracted view, which the sign-off simulates; a run on
+* the schematic core names it xring.n1.
 * The run starts from these values and not from an operating point, which ngspice
 * could not find at ss_1p08V_m20C.
-.ic v(xdco.xcore.xring.n1)=0
+.ic v(xdco.xcore.xring_n1)=0
 
 .control
 save v(clk_out) v(code0) v(code1) v(code2) v(code3) v(dbl) i(vmacro)
 * A 4 ps step once stopped with 'timestep too small' at 50 ns at typical. A 3 ps step moved no
 * figure by more than 0.1% against 2 ps at typical and ff_1p32V_m20C, in two thirds of the time.
-tran 3p 163n uic
+tran 3p 166n uic
 set wr_singlescale
 set wr_vecnames
 wrdata sweep.dat v(clk_out) v(code0) v(code1) v(code2) v(code3) v(dbl) i(vmacro)

@@ -11,6 +11,7 @@ SETTLE = 1.0e-9
 # The first doubled window follows a change of mode and a jump from code 15 to code 0 at once.
 SETTLE_AFTER_MODE_CHANGE = 2.5e-9
 SHORTEST_WINDOW = 1.0e-9
+LEAD = 6.0e-9  # must equal lead in benches/sweep.sp
 
 
 def code_windows(columns, vdd):
@@ -40,6 +41,8 @@ def measure(columns, vdd):
     broken = []
     for (mode, code), (window_start, end) in table.items():
         start = window_start + (SETTLE_AFTER_MODE_CHANGE - SETTLE if (mode, code) == (1, 0) else 0.0)
+        # The first window also holds the oscillator's start-up, so it is read from LEAD on.
+        start = max(start, LEAD)
         if mode == 0:
             try:
                 frequency[mode, code] = wf.frequency(wf.cycles(rising, falling, start + SETTLE, end))

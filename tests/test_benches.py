@@ -39,18 +39,25 @@ def control_columns(time, schedule, names):
     return columns
 
 
+def sweep_window_start(mode, code):
+    """Start of a sweep window: the first one holds the bench's lead-in as well."""
+    return 0.0 if (mode, code) == (0, 0) else sweep.LEAD + (16 * mode + code) * DWELL
+
+
 def sweep_columns(duty_of=lambda mode, code: (49.0, 51.0), skip=None, frequency_of=None):
     edges, schedule = [], []
     start = 0.0
     for mode in (0, 1):
         for code in range(16):
+            dwell = sweep.LEAD + DWELL if (mode, code) == (0, 0) else DWELL
             if (mode, code) == skip:
+                start += dwell
                 continue
             bits = {f"code{bit}": (code >> bit) & 1 for bit in range(4)}
             bits["dbl"] = mode
             schedule.append((start, bits))
-            edges += window_edges(start, mode, code, *duty_of(mode, code))
-            start += DWELL
+            edges += window_edges(start, mode, code, *duty_of(mode, code), dwell=dwell)
+            start += dwell
     time, clock = square(edges, start - STEP, VDD, step=STEP)
     columns = {"time": time, "v(clk_out)": clock}
     for name, values in control_columns(time, schedule, ["code0", "code1", "code2", "code3", "dbl"]).items():
@@ -77,7 +84,8 @@ def test_sweep_known_answer():
 def test_sweep_dead_doubled_window_counts_as_a_reversal():
     columns = sweep_columns()
     time = columns["time"]
-    start, end = 16 * DWELL, 17 * DWELL
+    start = sweep_window_start(1, 0)
+    end = start + DWELL
     columns["v(clk_out)"] = [VDD if start <= moment < end else value for moment, value in zip(time, columns["v(clk_out)"])]
     figures, _, doubled, duty, broken = sweep.measure(columns, VDD)
     assert doubled[0] < 1e8
@@ -91,7 +99,7 @@ def test_sweep_dead_doubled_window_counts_as_a_reversal():
 def sweep_columns_slow_start(mode, code, length, period=0.8e-9):
     """sweep_columns whose clk_out runs at a slower rate over the first part of one window."""
     columns = sweep_columns()
-    start = (16 * mode + code) * DWELL
+    start = sweep_window_start(mode, code)
 
     def slow(moment):
         return VDD if (moment - start) % period < period / 2 else 0.0
@@ -112,10 +120,17 @@ def test_sweep_counts_a_slow_start_at_other_codes():
     assert doubled[1] < 0.98 * 2 * ring_frequency(1)
 
 
+def test_sweep_reads_the_first_window_after_the_lead():
+    figures, ring, _, _, _ = sweep.measure(sweep_columns_slow_start(0, 0, sweep.LEAD, period=2.0e-9), VDD)
+    assert ring[0] == pytest.approx(ring_frequency(0), rel=2e-3)
+    assert figures["ring_reversals"] == 0
+
+
 def test_sweep_dead_ring_window_fails():
     columns = sweep_columns()
     time = columns["time"]
-    columns["v(clk_out)"] = [0.0 if 3 * DWELL <= moment < 4 * DWELL else value for moment, value in zip(time, columns["v(clk_out)"])]
+    start = sweep_window_start(0, 3)
+    columns["v(clk_out)"] = [0.0 if start <= moment < start + DWELL else value for moment, value in zip(time, columns["v(clk_out)"])]
     with pytest.raises(wf.MeasureError):
         sweep.measure(columns, VDD)
 
