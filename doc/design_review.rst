@@ -405,8 +405,8 @@ Status after the mode mux:
 - F3: the core is drawn with the taper. Its extraction gives x1 and x2 2.02 fF, dbl_clk 2.13 fF
   and the taper's n1 1.83 fF and n2 3.05 fF against 1.5 fF, and the doubler's true and complement
   inputs differ by 0.9 fF and 1.0 fF against 0.2 fF. Every doubled-rate edge at code 0 lies within
-  half the doubled half-period at the extracted core's own top frequency at the four corners, but
-  the extracted core's top frequency and duty miss (doc/core-extraction.md).
+  half the doubled half-period at the extracted core's own top frequency at tt and the slow
+  corners, but x2 rises in 42.7 ps against 40.4 ps at ff_1p32V_m20C (doc/core-extraction.md).
 - F4: top reads handover_ratio 0.94 at tt, 0.99 and 0.96 at the slow corners and 0.94 at ff, and
   at least 0.91 in the eight samples (whole sign-off run at 560a4d6).
 - F5: the worst stored node moves 0.29 V towards its next stage's switching point at tt (the
@@ -416,8 +416,17 @@ Status after the mode mux:
   slow corners and 0.46 ps at ff. The difference is the same with both
   selects tied, so it comes from the doubler behind the muxes and not from their gates. It stays
   listed in signoff/pending (mux_edge_match).
-- F7: open. lamina_chain is not drawn yet.
+- F7: lamina_chain is drawn from the core's own row, cut at R1's input (layout/lamina_chain.tcl),
+  and signoff/lamina_chain.toml reads its stage delay per code on its extracted view
+  (benches/chain_stage.sp). The cut leaves n3 without R1's input, so the delay is read on R2 alone,
+  from n1 to n2, whose node carries the ring's whole load. At code 0 it reads 82.9 ps at tt,
+  135.4 ps and 134.7 ps at the slow corners and 53.8 ps at ff, which put the doubled frequency
+  within 2% of the extracted core's at every corner.
 - F8: the project's extracted view merges the core's 618 extracted devices into 192
   (layout/extracted_view.py, tested in tests/test_extracted_view.py). One top run on it took 371 s
   of CPU at tt and 574 s at ff_1p32V_m20C, against 423 s and 651 s on the schematic
   (doc/core-extraction.md), so no other step is needed for the run time.
+
+On the extracted core (whole sign-off run at 38097d8), D6 reads far above its budget: after the trim
+at code 8 the duty runs from 53.8% at code 0 to 48.9% at code 15 at tt, because the tracking nodes'
+wiring does not scale with their bank (doc/core-extraction.md). R5 was not rerun on the extraction.

@@ -25,36 +25,38 @@ Every ring node and the tracking output are tapped by the same NAND2 cell. Its t
 
 ## Results
 
-Every figure below comes from the schematic, made by the whole sign-off run of `.ci/run` on a clean clone of commit 560a4d6 with an empty HOME (`signoff run signoff/lamina.toml`, runs in `build/signoff/lamina/spec`). The later commits change only the layout, which CI does not run yet, and documents. That run took 33 minutes on 8 cores (26 for the rows, then 7 for the planted faults) and 172 CPU-minutes, and ended with SIGNOFF OPEN. Layout checks and layout probes ran beside it on the same machine for part of that time.
+Every row is judged on the drawn core's extracted view (capacitance only, `layout/extracted_view.py`), with the code and trim drivers and the detector on the schematic. The figures come from the whole sign-off run of `.ci/run` on a clean clone of commit 38097d8 with an empty HOME (`signoff run` on signoff/lamina.toml, signoff/lamina_core.toml and signoff/lamina_chain.toml, runs in `build/signoff/*/spec`). The later commits change only documents and the reasons in `signoff/pending`. That run took 28 minutes on 8 cores and 147 CPU-minutes (doc/run-time.md). It ended with SIGNOFF OPEN for the macro and SIGNOFF PASS for the core and the chain.
 
 | Row | Limit | Typical | Other corners | Status |
 |---|---|---|---|---|
-| dbl_top_slow | at least 2.4 GHz at the slow corners | | 2.79 GHz (ss, -20 C), 2.82 GHz (ss, 85 C) | met |
-| ring_range | at least 2.1 | 2.89 | 2.96, 2.60, 3.12 (ff) | met |
+| dbl_top_slow | at least 2.4 GHz at the slow corners | | 2.42 GHz (ss, -20 C), 2.44 GHz (ss, 85 C) | met |
+| ring_range | at least 2.1 | 2.61 | 2.29, 2.39, 2.84 (ff) | met |
 | ring_monotonic | 0 reversals | 0 | 0, 0, 0 | met |
 | dbl_monotonic | 0 reversals | 0 | 0, 0, 0 | met |
-| power | at most 2 mW, typical | 1.93 mW | | met |
-| duty_trimmed | 47% to 53% | 49.3% | 52.4%, 49.2%, 49.0% | met |
-| duty_untrimmed | printed | 46.9% | 45.7%, 46.8%, 46.4% | printed |
-| duty_mismatch | 46% to 54%, 8 samples | 44.8% to 55.7% | | missed |
+| power | at most 2 mW, typical | 1.80 mW | | met |
+| duty_trimmed | 47% to 53% | 53.8% | 53.4%, 54.1%, 54.1% | missed |
+| duty_untrimmed | printed | 56.8% | 56.0%, 57.3%, 57.8% | printed |
+| duty_mismatch | 46% to 54%, 8 samples | 52.0% to 56.9% | | missed |
 | detector_sign | 0 wrong decisions | 0 | 0, 0, 0 | met |
-| function_typical | 46% to 54% | 49.4% | | met |
-| function | 46% to 54% | 49.4% | 52.4%, 49.2%, 50.9% | met |
-| startup | at most 20 ns | 2.5 ns | 6.9 ns, 4.7 ns, 1.4 ns | met |
+| function_typical | 46% to 54% | 53.8% | | met |
+| function | 46% to 54% | 53.8% | 53.4%, 54.1%, 54.3% | missed |
+| startup | at most 20 ns | 1.4 ns | 6.5 ns, 3.8 ns, 0.7 ns | met |
+| core_top (own limit, the core alone) | at least 2.4 GHz | 3.99 GHz | 2.42, 2.44, 6.19 GHz | met |
+| chain_stage (own limit, the chain alone) | at most 139 ps at code 0 | 82.9 ps | 135.4, 134.7, 53.8 ps | met |
 | model_frequency, search_code, search_time | | | | not built |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_routed | | | | not built |
 
 The other corners are ss_1p08V_m20C, ss_1p08V_85C and ff_1p32V_m20C, in that order. A worst duty is the value farthest from 50%, with its sign.
 
-Every code is whole in both modes at every corner, and the doubled top code runs at 4.53 GHz at typical and 6.91 GHz at ff_1p32V_m20C. The mode muxes cost 77 uW of the 1.93 mW. After the power-up search (9 reference cycles) the top bench reads 49.4% at typical with trim code 3 and 52.4% at ss_1p08V_m20C with trim code 2. The detector's own offset is within 0.11% of duty at every corner (detect: offset_pct). Across each change of dbl the narrowest clk_out pulse is at least 0.94 of the doubled mode's narrowest steady pulse at the code then in force at every corner, and at least 0.91 in the samples (top: handover_ratio).
+Every code is whole in both modes at every corner. The doubled top code runs at 3.99 GHz at typical and 6.19 GHz at ff_1p32V_m20C, 12% to 13% slower than the schematic, because each ring node carries about 13 fF of extracted wiring against the schematic's 3 fF (doc/ring-wire-route.md). The duty misses because the tracking nodes carry about as much wiring as the ring nodes and not 0.75 of it. The part that does not scale with the bank is a fixed time on the tracking path, so after trim code 6, the best at code 8 (50.7% at typical), the duty falls from 53.8% at code 0 to 48.9% at code 15 at typical (doc/core-extraction.md). On the schematic the same rows read 49.0% to 52.4% after trim (run at 560a4d6, doc/run-time.md).
 
-Over the eight mismatch samples, five hold every code within 46% to 54%. Samples 1, 5 and 8 read 44.8%, 55.7% and 54.7%, all at code 0, where a time offset between the ring and tracking paths returns after the ratio trim and the output buffer multiplies it (doc/design_review.rst, E3 and E4). Codes 1 to 15 hold 46.5% to 53.0% in every sample, and the duty step between codes 7 and 8 stays within -0.31% and +0.24%. `signoff/pending` lists every open row and part with its reason, and `make check` prints it.
+Over the eight mismatch samples, three hold every code within 46% to 54%. Samples 1, 3, 6, 7 and 8 read 55.7%, 54.8%, 56.7%, 56.9% and 56.9%, at codes 0 to 3 only. The detector's own offset is within 0.11% of duty at every corner (detect: offset_pct). Across each change of dbl after the trim logic's reset the narrowest clk_out pulse is at least 0.95 of the doubled mode's narrowest steady pulse at the code then in force, at every corner and in every sample (top: handover_ratio). `signoff/pending` lists every open row and part with its reason, and `make check` prints it.
 
 ## Layout
 
 ![The drawn core](doc/lamina_core.png)
 
-The core (ring, tracking chain, taps, mode muxes, splitters, doubler, select and output taper) is drawn in Magic Tcl (`layout/lamina_core.tcl`, 44.8 um by 49.6 um) and passes the kit's DRC, LVS and the project's kit-rule script, outside CI (`make layout-check`). So does lamina_chain, the ring's row cut at R1's input. The rows are still judged on the schematic: on the core's extracted view the doubled top frequency at code 0 reads 2.42 GHz at ss_1p08V_m20C, and the duty at trim code 4 reads about 56% against 46% to 47% on the schematic, because the tracking nodes carry about as much wiring as the ring nodes and not 0.75 of it (doc/ring-wire-route.md, doc/core-extraction.md).
+The core (ring, tracking chain, taps, mode muxes, splitters, doubler, select and output taper) is drawn in Magic Tcl (`layout/lamina_core.tcl`, 44.8 um by 49.6 um) and passes the kit's DRC, LVS and the project's kit-rule script in CI. So does lamina_chain, the ring's row cut at R1's input, from which signoff/lamina_chain.toml reads the stage delay per code for the model. signoff/lamina_core.toml holds the core's own row and the layout fault (tests/faults/reversed_code_lines.patch), which LVS catches.
 
 ## Tools
 
@@ -77,7 +79,7 @@ The project needs the tools below. They are on the machine image, and `.ci/run` 
 |---|---|
 | `make` | netlists the leaf cells into `build/netlist/` and compiles the trim logic |
 | `make sim` | the main job: the top and sweep benches at the typical corner through `signoff sim` |
-| `make check` | the test command of CI: build, `signoff run signoff/lamina.toml` whole, the project's own tests, then the pending list |
+| `make check` | the test command of CI: build (the leaf cells' netlists, the trim logic, the drawn cells and the core's and chain's extracted views), `signoff run` whole on signoff/lamina.toml, signoff/lamina_core.toml and signoff/lamina_chain.toml, the kit-rule script on the core, the project's own tests, then the pending list |
 | `make crossings` | outside CI: the block benches stage, core, doubler and detect at the crossings of the specification's ranges (`crossings/crossings.toml`), into `build/crossings/` |
 | `make layout` | draws the leaf cells and the trial stage row in Magic into `build/layout/` |
 | `make layout-check` | outside CI until the rows are judged on the drawn core: the kit's DRC, LVS and extraction of the leaf cells (`layout/cells.toml`), the core (`layout/core.toml`) and the chain (`layout/chain.toml`), the kit-rule script on each, and the core's own extracted view in `build/extracted_view/` |
@@ -92,10 +94,10 @@ The project needs the tools below. They are on the machine image, and `.ci/run` 
 | `cells/` | xschem leaf cells; the ring and tracking stages are typed out by `cells/gen_core.py` from `cells/core_sizes.json`, and the select by `cells/gen_select.py` |
 | `spice/` | hand-written SPICE levels: lamina_ring, lamina_track, lamina_doubler, lamina_core, lamina_detector, lamina_dco |
 | `rtl/` | lamina_trim, the power-up search |
-| `benches/` | ngspice benches: sweep, duty, detect, top, and the block benches stage, core, doubler and pulsewidth |
+| `benches/` | ngspice benches: sweep, duty, detect, top, core_top (the drawn core alone), chain_stage (the drawn chain's stage delay per code), and the block benches stage, core, doubler and pulsewidth |
 | `crossings/` | the configuration of `make crossings` |
 | `layout/` | Magic Tcl for the leaf cells, the trial stage row, the core (`lamina_core.tcl`) and the chain (`lamina_chain.tcl`), the configurations of `make layout-check`, `kit_rules.py`, our own measure of the kit's LU.b and wide-metal spacing rules, and `extracted_view.py`, which writes the project's own extracted view |
 | `measure/` | per-cycle frequency and duty from ngspice output (product code, tested in `tests/`) |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
+| `signoff/` | the configurations (the macro's rows, the drawn core, the drawn chain), the copy of the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the generator, and the planted faults |
 | `doc/` | the design review table and one note for each design failure met |

@@ -34,13 +34,13 @@ A probe of the core and 50 fF (the core at one code and trim code from kit drive
 | ff_1p32V_m20C | 6.92 / 5.91 / 6.19 GHz | 46.8%, 47.6% / 57.1%, 60.0% / 57.6%, 55.6% |
 
 - dbl_top_slow would read about 2.42 GHz on the extracted core, 1% over 2.4 GHz. The ring nodes' extra load slows the ring by 12% to 13% at every corner.
-- The duty at trim code 4 rises by 8 to 10 points, because the tracking nodes carry about as much wiring as the ring nodes and not 0.75 of it. From trim code 4 the trim lowers the duty by about 3.5 points at most on the schematic (47.9% to 44.5% at trim code 7 at tt, duty bench), so it cannot bring the extracted core back to 50%.
+- The duty at code 0 and trim code 4 rises by 8 to 10 points, because the tracking nodes carry about as much wiring as the ring nodes and not 0.75 of it. The trim still reaches 50% at code 8 (trim code 6), but the part of the tracking wiring that does not scale with the bank is a fixed time, so the duty then runs from about 54% at code 0 to 49% at code 15 (design review D6, sign-off run below).
 - The core alone draws 1.75 mW at tt, code 0, against 1.91 mW on the schematic, because it runs 12% slower. At the schematic's frequency it would draw more than the schematic.
 - Every node from the doubler to clk_out swings within 5% of both rails. At the extracted core's own top frequency the edges lie within half the doubled half-period at the slow corners and at tt (x2 rising in 78.1 ps against 103.5 ps at ss_1p08V_m20C), but x2 rises in 42.7 ps against 40.4 ps at ff_1p32V_m20C.
 
 ## The whole macro on the extracted view
 
-The top bench ran on the extracted view in place of the schematic core, through a configuration that lists lamina_core with its layout and its extracted view (not kept).
+Every row is now judged on the extracted view: signoff/lamina.toml lists lamina_core with its layout and the view, and signoff puts the view in place of the core's SPICE levels in every bench. The whole sign-off run at 38097d8 (README) reads duty_trimmed 53.4% to 54.1% at the four corners after trim code 6, with the codes at tt from 48.9% (code 15) to 53.8% (code 0), against 49.3% to 50.6% on the schematic. Before that, the top bench ran on the view through a configuration of the same form (not kept).
 
 | Corner | duty_worst: schematic / first cut / now | CPU time of one run: schematic / first cut |
 |---|---|---|
@@ -53,7 +53,7 @@ The top bench ran on the extracted view in place of the schematic core, through 
 
 ## What follows
 
-The rows are still judged on the schematic, and signoff/pending lists the core (core_layout). Before they can be judged on the extraction:
+signoff/pending lists the rows that the extracted core misses (duty_trimmed, function and duty_mismatch) and the budgets it misses (core_wiring). To meet them:
 
 - the tracking nodes' wiring must come to 0.75 of a ring node's. The tracking stages are a copy of the ring's at 0.75 of its bank, with units 0.15 um wide against 0.2 um, and their contacts, straps and trim legs do not scale with the units, so drawing alone cannot do it. A tracking bank scaled by the count of identical units, as the plan's rule on bank bits allows, would scale its wiring too;
 - the ring nodes need margin over 2.4 GHz, which a bank column with fewer contacted regions would give;

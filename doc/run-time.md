@@ -4,20 +4,20 @@ The whole sign-off runs 24 bench runs for the rows and then 5 for the planted fa
 
 ## Where the time goes
 
-Each figure is the wall time of one run inside the whole sign-off on 8 cores, from the folders of `.ci/run` on clean clones of 695c1f1, 1778e8a and 560a4d6 (with the mode muxes, 345 devices in the macro against 317).
+Each figure is the wall time of one run inside the whole sign-off on 8 cores, from the folders of `.ci/run` on clean clones of 695c1f1, 1778e8a, 560a4d6 (schematic, with the mode muxes) and 38097d8 (the drawn core's extracted view).
 
-| Bench | Runs | 695c1f1 | 1778e8a | 560a4d6 |
-|---|---|---|---|---|
-| top, typical and each sample | 9 | 840 s to 954 s | 375 s to 397 s | 421 s to 494 s |
-| top, ss_1p08V_m20C and ss_1p08V_85C | 2 | 563 s, 581 s | 326 s, 330 s | 356 s, 354 s |
-| top, ff_1p32V_m20C | 1 | 1235 s | 607 s | 661 s |
-| duty | 4 | 549 s to 566 s | 304 s to 345 s | 350 s to 389 s |
-| sweep | 4 | 445 s to 461 s | 259 s to 287 s | 279 s to 312 s |
-| detect | 4 | 246 s to 265 s | 203 s to 218 s | 219 s to 234 s |
+| Bench | Runs | 695c1f1 | 1778e8a | 560a4d6 | 38097d8 |
+|---|---|---|---|---|---|
+| top, typical and each sample | 9 | 840 s to 954 s | 375 s to 397 s | 421 s to 494 s | 338 s to 382 s |
+| top, ss_1p08V_m20C and ss_1p08V_85C | 2 | 563 s, 581 s | 326 s, 330 s | 356 s, 354 s | 295 s, 289 s |
+| top, ff_1p32V_m20C | 1 | 1235 s | 607 s | 661 s | 530 s |
+| duty | 4 | 549 s to 566 s | 304 s to 345 s | 350 s to 389 s | 256 s to 294 s |
+| sweep | 4 | 445 s to 461 s | 259 s to 287 s | 279 s to 312 s | 199 s to 236 s |
+| detect | 4 | 246 s to 265 s | 203 s to 218 s | 219 s to 234 s | 196 s to 207 s |
 
 The whole run took 58 minutes at 695c1f1, 30 minutes at 1778e8a (22 for the rows and 8 for the faults) and 33 minutes at 560a4d6 (26 for the rows and 7 for the faults, 172 CPU-minutes). At 560a4d6 layout checks and probes ran beside the sign-off for part of the time, so its runs read a few percent long. The mode muxes and the duty bench's longer lead-in (doc/failures/bench-duty-start.md) add about 10%.
 
-A top run on the core's extracted view, merged by layout/extracted_view.py, takes 12% less CPU time than the same run on the schematic (doc/core-extraction.md), so the drawn core will not lengthen the sign-off.
+At 38097d8 every row runs on the core's extracted view, merged by layout/extracted_view.py, which is about 12% quicker to simulate than the schematic with its wire estimates, and the whole `.ci/run` took 28 minutes on 8 cores and 147 CPU-minutes: the build with the layout and its extraction in seconds, 20 minutes for the rows, 6 for the planted faults of the macro, and 2 for the drawn core's and chain's own configurations with the layout fault.
 
 signoff starts the runs in the order of the rows in the limits file. The top runs at the four corners serve the last rows (function and startup), so they start after the samples and the detector runs, and the run at ff_1p32V_m20C starts 12 minutes in and ends the rows 10 minutes later. The faults' top run at typical then takes most of the last 8 minutes. With this order, reaching 25 minutes needs every top run about a quarter shorter again. This stays in signoff/pending (ci_wall_time).
 
