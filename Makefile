@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-LAYOUT_CELLS := lamina_tap lamina_vdi lamina_vdi_track lamina_tgmux lamina_split lamina_xor lamina_select lamina_outbuf lamina_row lamina_chain lamina_core
+LAYOUT_CELLS := lamina_tap lamina_vdi lamina_vdi_track lamina_tgmux lamina_split lamina_xor lamina_select lamina_outbuf lamina_chain lamina_core
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
 .PHONY: all netlist rtl view sim test check pending crossings layout layout-check plots clean
@@ -38,9 +38,8 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/doubled_common.tcl lay
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl $* > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "no layout for $*; see build/layout/$*.log"; exit 1; }
 
-build/layout/lamina_row.gds: build/layout/lamina_vdi.gds build/layout/lamina_vdi_track.gds build/layout/lamina_tap.gds
-build/layout/lamina_core.gds: $(filter-out build/layout/lamina_core.gds build/layout/lamina_row.gds build/layout/lamina_chain.gds,$(LAYOUTS))
-build/layout/lamina_chain.gds: layout/lamina_core.tcl $(filter-out build/layout/lamina_core.gds build/layout/lamina_row.gds build/layout/lamina_chain.gds,$(LAYOUTS))
+build/layout/lamina_core.gds: $(filter-out build/layout/lamina_core.gds build/layout/lamina_chain.gds,$(LAYOUTS))
+build/layout/lamina_chain.gds: layout/lamina_core.tcl $(filter-out build/layout/lamina_core.gds build/layout/lamina_chain.gds,$(LAYOUTS))
 
 # The drawn core is compared with its SPICE levels less their wire estimates, which the extraction replaces.
 CORE_LEVELS := spice/lamina_ring.spice spice/lamina_track.spice spice/lamina_doubler.spice spice/lamina_core.spice
@@ -63,7 +62,6 @@ build/extracted_view/lamina_chain.spice: build/layout/lamina_chain.gds layout/la
 
 layout-check: netlist layout view
 	signoff run layout/cells.toml --only drc,lvs,pex
-	signoff run layout/chain.toml --only drc,lvs,pex
 	for cell in $(LAYOUT_CELLS); do $(PYTHON) layout/kit_rules.py build/layout/$$cell.gds $$cell || exit 1; done
 
 # The layout picture in doc/, written from the drawn core.

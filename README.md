@@ -81,8 +81,8 @@ The project needs the tools below. They are on the machine image, and `.ci/run` 
 | `make sim` | the main job: the top and sweep benches at the typical corner through `signoff sim` |
 | `make check` | the test command of CI: build (the leaf cells' netlists, the trim logic, the drawn cells and the core's and chain's extracted views), `signoff run` whole on signoff/lamina.toml, signoff/lamina_core.toml and signoff/lamina_chain.toml, the kit-rule script on the core, the project's own tests, then the pending list |
 | `make crossings` | outside CI: the block benches stage, core, doubler and detect at the crossings of the specification's ranges (`crossings/crossings.toml`), into `build/crossings/` |
-| `make layout` | draws the leaf cells and the trial stage row in Magic into `build/layout/` |
-| `make layout-check` | outside CI until the rows are judged on the drawn core: the kit's DRC, LVS and extraction of the leaf cells (`layout/cells.toml`), the core (`layout/core.toml`) and the chain (`layout/chain.toml`), the kit-rule script on each, and the core's own extracted view in `build/extracted_view/` |
+| `make layout` | draws the leaf cells, the core and the chain in Magic into `build/layout/` |
+| `make layout-check` | outside CI: the kit's DRC, LVS and extraction of each leaf cell on its own (`layout/cells.toml`), and the kit-rule script on every drawn cell; the core and the chain are checked in CI by their own configurations |
 | `make plots` | writes `doc/lamina_core.png` from the drawn core with `doc/render_layout.py` |
 
 `bash .ci/run` runs `make check` on a clean clone.
@@ -96,7 +96,7 @@ The project needs the tools below. They are on the machine image, and `.ci/run` 
 | `rtl/` | lamina_trim, the power-up search |
 | `benches/` | ngspice benches: sweep, duty, detect, top, core_top (the drawn core alone), chain_stage (the drawn chain's stage delay per code), and the block benches stage, core, doubler and pulsewidth |
 | `crossings/` | the configuration of `make crossings` |
-| `layout/` | Magic Tcl for the leaf cells, the trial stage row, the core (`lamina_core.tcl`) and the chain (`lamina_chain.tcl`), the configurations of `make layout-check`, `kit_rules.py`, our own measure of the kit's LU.b and wide-metal spacing rules, and `extracted_view.py`, which writes the project's own extracted view |
+| `layout/` | Magic Tcl for the leaf cells, the core (`lamina_core.tcl`) and the chain (`lamina_chain.tcl`), the configurations that extract the core and the chain and that `make layout-check` runs, `kit_rules.py`, our own measure of the kit's LU.b and wide-metal spacing rules, and `extracted_view.py`, which writes the project's own extracted view |
 | `measure/` | per-cycle frequency and duty from ngspice output (product code, tested in `tests/`) |
 | `signoff/` | the configurations (the macro's rows, the drawn core, the drawn chain), the copy of the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the generator, and the planted faults |

@@ -1,6 +1,6 @@
 # Ring node wiring in the drawn row
 
-The stage row is one row of same-facing stages: a dummy stage, R1, R2, R3, the two tracking stages (one cell, lamina_vdi_track) and a dummy stage at the far end. The dummies carry n1 and n2, so each ring node drives one dummy or tracking input besides the next ring stage. The stage pitch along the row is 5.2 um, and each bank is stacked across the row in one column 32.2 um tall, with every bit's units around the stage's centre line (finger order 3 2 1 0 1 2 3). n1 and n3 run on Metal3 tracks in a channel along the top of the row, n2 on Metal4 between them, each about 25 um long, with a riser to its tap. Each node's stub rises from its stage to its own track only. The tracking cell is 17.0 um wide, with its trim legs in two mirrored columns at its top (layout/lamina_row.tcl, layout/lamina_core.tcl).
+The stage row is one row of same-facing stages: a dummy stage, R1, R2, R3, the two tracking stages (one cell, lamina_vdi_track) and a dummy stage at the far end. The dummies carry n1 and n2, so each ring node drives one dummy or tracking input besides the next ring stage. The stage pitch along the row is 5.2 um, and each bank is stacked across the row in one column 32.2 um tall, with every bit's units around the stage's centre line (finger order 3 2 1 0 1 2 3). n1 and n3 run on Metal3 tracks in a channel along the top of the row, n2 on Metal4 between them, each about 25 um long, with a riser to its tap. Each node's stub rises from its stage to its own track only. The tracking cell is 17.0 um wide, with its trim legs in two mirrored columns at its top (layout/lamina_core.tcl).
 
 ## Extracted wiring
 
