@@ -25,7 +25,7 @@ Every ring node and the tracking output are tapped by the same NAND2 cell. Its t
 
 ## Results
 
-Every row is judged on the drawn core's extracted view (capacitance only, `layout/extracted_view.py`), with the code and trim drivers and the detector on the schematic. The figures come from the whole sign-off run of `.ci/run` on a clean clone of commit 38097d8 with an empty HOME (`signoff run` on signoff/lamina.toml, signoff/lamina_core.toml and signoff/lamina_chain.toml, runs in `build/signoff/*/spec`). The later commits change only documents and the reasons in `signoff/pending`. That run took 28 minutes on 8 cores and 147 CPU-minutes (doc/run-time.md). It ended with SIGNOFF OPEN for the macro and SIGNOFF PASS for the core and the chain.
+Every row is judged on the drawn core's extracted view (capacitance only, `layout/extracted_view.py`), with the code and trim drivers and the detector on the schematic. The figures come from the whole sign-off run of `.ci/run` on a clean clone of commit 38097d8 with an empty HOME (`signoff run` on signoff/lamina.toml, signoff/lamina_core.toml and signoff/lamina_chain.toml, runs in `build/signoff/*/spec`). That run took 28 minutes on 8 cores and 147 CPU-minutes (doc/run-time.md). It ended with SIGNOFF OPEN for the macro and SIGNOFF PASS for the core and the chain. The later commits change documents, the reasons in `signoff/pending` and the list of drawn cells that `make layout-check` checks alone, and `.ci/run` on a clean clone of b44dbc0 ended the same way with the same figures. That run shared the machine with other simulations, so its 60 minutes are no measure of the sign-off's time.
 
 | Row | Limit | Typical | Other corners | Status |
 |---|---|---|---|---|
