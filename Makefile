@@ -12,7 +12,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 LAYOUT_CELLS := lamina_tap lamina_vdi lamina_vdi_track lamina_tgmux lamina_split lamina_xor lamina_select lamina_outbuf lamina_chain lamina_core
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
-.PHONY: all netlist rtl view sim test check pending crossings layout layout-check plots clean
+.PHONY: all netlist rtl view sim test check pending crossings layout layout-check plots datasheet search-record trim-logic trim-flow clean
 all: netlist rtl view
 
 netlist: $(NETLISTS)
@@ -67,6 +67,50 @@ layout-check: netlist layout view
 # The layout picture in doc/, written from the drawn core.
 plots: build/layout/lamina_core.gds
 	$(PYTHON) doc/render_layout.py build/layout/lamina_core.gds doc/lamina_core.png
+
+# DATASHEET
+# Outside CI: the runs behind doc/datasheet.md, two at a time, then its pictures. signoff sim
+# exits 1 when a row misses at the corner it is given, and the datasheet prints such rows, so the
+# exit status is not used; plot.py fails on any run that left no data. The top run leaves its
+# mismatch samples out, because signoff sim would start all of them at once.
+DATASHEET := build/datasheet
+DATASHEET_CORNERS := tt_1p20V_27C ss_1p08V_m20C ss_1p08V_85C ff_1p32V_m20C
+DATASHEET_RUNS := $(foreach corner,$(DATASHEET_CORNERS),sweep_$(corner) duty_$(corner)) push top_tt_1p20V_27C noise_tt_1p20V_27C
+
+datasheet: all
+	rm -rf $(DATASHEET)
+	mkdir -p $(DATASHEET)
+	$(MAKE) -j 2 $(addprefix $(DATASHEET)/,$(DATASHEET_RUNS))
+	$(PYTHON) doc/datasheet/plot.py $(DATASHEET) doc/datasheet
+
+$(DATASHEET)/sweep_%:
+	-signoff sim $(CONFIG) sweep --corner $* -j 1 --out $@ > $@.log 2>&1
+
+$(DATASHEET)/duty_%:
+	-signoff sim $(CONFIG) duty --corner $* -j 1 --out $@ > $@.log 2>&1
+
+$(DATASHEET)/top_%:
+	-signoff sim $(CONFIG) top --corner $* --samples 0 -j 1 --out $@ > $@.log 2>&1
+
+$(DATASHEET)/noise_%:
+	-signoff sim $(CONFIG) noise --corner $* -j 1 --out $@ > $@.log 2>&1
+
+$(DATASHEET)/push:
+	-signoff sim $(CONFIG) sweep --corner tt_1p20V_27C --at vdd=1.08,1.14,1.2,1.26,1.32 -j 1 --out $@ > $@.log 2>&1
+
+# SEARCH RECORD
+# Outside CI: the trim search on the model over 1,000 drawn dies, from the model tables of the last
+# whole sign-off run (make check).
+search-record:
+	$(PYTHON) measure/search_record.py build/signoff/lamina/spec/model
+
+# TRIM LOGIC
+# The logic's testbench and reset test, and its flow, as signoff runs them (bench trim_logic and trim_flow).
+trim-logic:
+	$(PYTHON) measure/trim_logic.py
+
+trim-flow:
+	flow/trim_flow.sh
 
 # MAIN JOB
 sim: all

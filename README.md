@@ -72,6 +72,9 @@ The project needs the tools below. They are on the machine image, and `.ci/run` 
 | Python 3 with pytest | the measurement scripts in `measure/` and their tests |
 | Magic 8.3 with the kit's tech files | draws the leaf cells (`make layout`); signoff runs it for LVS and extraction |
 | KLayout's Python module (`klayout` on PyPI) | reads GDS in `layout/kit_rules.py` |
+| Icarus Verilog 13 | also runs the model (`model/lamina_dco.sv`) with lamina_trim, the logic's testbench and its reset test |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with Yosys and OpenROAD | takes lamina_trim through the kit's stock flow (`flow/trim_flow.sh`) |
+| matplotlib (`matplotlib` on PyPI) | outside CI: the datasheet's curves (`make datasheet`) |
 
 ## Commands
 
@@ -84,6 +87,10 @@ The project needs the tools below. They are on the machine image, and `.ci/run` 
 | `make layout` | draws the leaf cells, the core and the chain in Magic into `build/layout/` |
 | `make layout-check` | outside CI: the kit's DRC, LVS and extraction of each leaf cell on its own (`layout/cells.toml`), and the kit-rule script on every drawn cell; the core and the chain are checked in CI by their own configurations |
 | `make plots` | writes `doc/lamina_core.png` from the drawn core with `doc/render_layout.py` |
+| `make trim-logic` | the trim logic's self-checking testbench around the model and its Icarus reset test, as the bench trim_logic runs them |
+| `make trim-flow` | lamina_trim through the kit's stock OpenROAD flow, with setup slack at the slow corner, hold slack at the fast corner and the routed violations, as the bench trim_flow runs it |
+| `make search-record` | outside CI: the search on the model over virtual dies (doc/search-record.md) |
+| `make datasheet` | outside CI: the runs behind doc/datasheet.md and its curves |
 
 `bash .ci/run` runs `make check` on a clean clone.
 
@@ -94,6 +101,8 @@ The project needs the tools below. They are on the machine image, and `.ci/run` 
 | `cells/` | xschem leaf cells; the ring and tracking stages are typed out by `cells/gen_core.py` from `cells/core_sizes.json`, and the select by `cells/gen_select.py` |
 | `spice/` | hand-written SPICE levels: lamina_ring, lamina_track, lamina_doubler, lamina_core, lamina_detector, lamina_dco |
 | `rtl/` | lamina_trim, the power-up search |
+| `model/` | lamina_dco, the real-number timed model of the macro, and the harness that runs it with lamina_trim |
+| `flow/` | the OpenROAD flow of lamina_trim: its settings, constraints and timing script |
 | `benches/` | ngspice benches: sweep, duty, detect, top, core_top (the drawn core alone), chain_stage (the drawn chain's stage delay per code), and the block benches stage, core, doubler and pulsewidth |
 | `crossings/` | the configuration of `make crossings` |
 | `layout/` | Magic Tcl for the leaf cells, the core (`lamina_core.tcl`) and the chain (`lamina_chain.tcl`), the configurations that extract the core and the chain and that `make layout-check` runs, `kit_rules.py`, our own measure of the kit's LU.b and wide-metal spacing rules, and `extracted_view.py`, which writes the project's own extracted view |
