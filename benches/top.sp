@@ -3,7 +3,9 @@ lamina-clock top: macro and trim logic from a supply ramp, search, hand-over, 16
 .include $ROOT/spice/lamina_detector.spice
 .include $ROOT/spice/lamina_dco.spice
 
-.param edge=50p ramp=2n release=15n handover=200n
+* The search ends on the falling reference edge at 182.5 ns, so the PLL's word takes over at 190 ns
+* after 7.5 ns of ring mode at code 3.
+.param edge=50p ramp=2n release=15n handover=190n
 
 * Each group of four codes dwells long enough for three ring periods of its slowest code at
 * ss_1p08V_m20C after the measurement's 2.5 ns settling time.
@@ -76,7 +78,7 @@ cload clk_out 0 50f
 
 .control
 save v(clk_out) v(vdd) v(clk_ref) v(rst_n) v(done) v(code0) v(code1) v(code2) v(code3) v(dbl) v(trim0) v(trim1) v(trim2)
-tran 4p 310n
+tran 4p 300n
 set wr_singlescale
 set wr_vecnames
 wrdata top.dat v(clk_out) v(vdd) v(clk_ref) v(rst_n) v(done) v(code0) v(code1) v(code2) v(code3) v(dbl) v(trim0) v(trim1) v(trim2)

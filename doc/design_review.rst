@@ -52,8 +52,8 @@ First review
      - medium
      - A half-weight leg that is off while det_en is high and on otherwise, so the kept code lands
        within half a step. Steps are budgeted at 2.0% on the real 1/(G0 + g t) law.
-     - top: duty_mismatch over 8 seeds; model: search_code (not built yet); a trim_logic case
-       (not built yet)
+     - top: duty_mismatch over 8 seeds; model: search_code at every corner; trim_logic: the case
+       trim_floor, whose nearest code is one above the floor (benches/trim_logic_tb.sv)
    * - R5
      - A flat 10 ps pulse-width budget costs about 2.75% of duty at ff_1p32V_m20C, where the top
        doubled frequency is near 7 GHz.
@@ -83,9 +83,10 @@ First review
      - The model's stage delay would come from the schematic while the model is compared with the
        extracted ring, which extraction slows by up to 12%.
      - high
-     - The layout script will also draw an open chain of three ring stages, and the model will take
-       its stage delay from that chain's extraction.
-     - open: the layout and the model are not built yet (signoff/pending)
+     - The layout script also draws lamina_chain, the ring's own row cut at R1's input, and the model
+       takes its stage delay from that chain's extraction.
+     - model: model_frequency at every corner, with the stage delay per code read on the extracted
+       lamina_chain and the ring's frequency per code on the extracted core (measure/model_bench.py)
    * - R9
      - A change of dbl at any ring phase cuts a runt pulse on clk_out (30 ps at ss_1p08V_m20C, code
        8, for a change 30 ps after a ring edge).

@@ -15,7 +15,7 @@ import waveform as wf
 CODE_PINS = ["code0", "code1", "code2", "code3"]
 TRIM_PINS = ["trim0", "trim1", "trim2"]
 SEARCH_CODE = 8
-LEAD, DWELL = 6e-9, 8e-9  # LEAD must equal lead in benches/duty.sp
+LEAD, DWELL = 6e-9, 6e-9  # lead and dwell in benches/duty.sp
 SETTLE = 2.5e-9
 TRAN_STEP = "3p"  # 4p stopped with a step too small at both slow corners
 SHORTEST_WINDOW = 1.0e-9
