@@ -4,7 +4,7 @@ lamina-clock duty: doubled mode, one dwell per trim code or per ring code
 .include $ROOT/spice/lamina_dco.spice
 
 * Each input bit counts (low to high) or holds: measure/duty_search.py sets the levels.
-.param dwell=6n lead=6n edge=50p
+.param dwell=8n lead=6n edge=50p
 .param c0lo=0 c0hi=0 c1lo=0 c1hi=0 c2lo=0 c2hi=0 c3lo=0 c3hi=0
 .param t0lo=0 t0hi=0 t1lo=0 t1hi=0 t2lo=0 t2hi=0
 

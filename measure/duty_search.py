@@ -3,7 +3,6 @@
 It runs benches/duty.sp twice through ngspice with the corner's header and netlist from signoff.
 """
 
-import glob
 import os
 import re
 import subprocess
@@ -11,11 +10,12 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveform as wf
+from ngspice_setup import defined_cells, write_spiceinit
 
 CODE_PINS = ["code0", "code1", "code2", "code3"]
 TRIM_PINS = ["trim0", "trim1", "trim2"]
 SEARCH_CODE = 8
-LEAD, DWELL = 6e-9, 6e-9  # lead and dwell in benches/duty.sp
+LEAD, DWELL = 6e-9, 8e-9  # lead and dwell in benches/duty.sp
 SETTLE = 2.5e-9
 TRAN_STEP = "3p"  # 4p stopped with a step too small at both slow corners
 SHORTEST_WINDOW = 1.0e-9
@@ -35,15 +35,6 @@ def levels(counting, held, prefix, bits, vdd):
     return " ".join(text)
 
 
-def defined_cells(netlist):
-    """Subcircuits that signoff's netlist defines, such as a drawn cell's extracted view."""
-    try:
-        with open(netlist) as handle:
-            return {line.split()[1] for line in handle if line.lower().startswith(".subckt ") and len(line.split()) > 1}
-    except OSError as error:
-        raise wf.MeasureError(f"cannot read {netlist}: {error}") from error
-
-
 def write_deck(path, template, header, netlist, root, code_levels, trim_levels, stop):
     lines = template.rstrip().splitlines()
     if len(lines) < 2 or lines[-1].strip().lower() != ".end":
@@ -58,17 +49,6 @@ def write_deck(path, template, header, netlist, root, code_levels, trim_levels, 
         raise wf.MeasureError("benches/duty.sp lacks its level parameters")
     with open(path, "w") as handle:
         handle.write(f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n.tran {TRAN_STEP} {stop:.4g} uic\n.end\n")
-
-
-def write_spiceinit(folder):
-    models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    found = sorted(glob.glob(os.path.join(models, "*.osdi")))
-    if not found:
-        raise wf.MeasureError(f"no OSDI models in {models}")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\n")
-        for model in found:
-            handle.write(f"osdi {model}\n")
 
 
 def simulate(folder, name, root):

@@ -1,4 +1,3 @@
-import glob
 import os
 import re
 import subprocess
@@ -6,6 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveform as wf
+from ngspice_setup import defined_cells, write_spiceinit
 
 CODES = range(16)
 TRIMS = range(8)
@@ -41,25 +41,6 @@ STEPS_PER_PERIOD = 100  # time step cap, in ring periods at code 0
 
 
 # NGSPICE
-
-def defined_cells(netlist):
-    try:
-        with open(netlist) as handle:
-            return {line.split()[1] for line in handle if line.lower().startswith(".subckt ") and len(line.split()) > 1}
-    except OSError as error:
-        raise wf.MeasureError(f"cannot read {netlist}: {error}") from error
-
-
-def write_spiceinit(folder):
-    models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    found = sorted(glob.glob(os.path.join(models, "*.osdi")))
-    if not found:
-        raise wf.MeasureError(f"no OSDI models in {models}")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\n")
-        for model in found:
-            handle.write(f"osdi {model}\n")
-
 
 def write_deck(path, template, header, netlist, fields=None, tran=None):
     """The template with signoff's header and netlist after its title line, its @name@ fields filled,
