@@ -25,7 +25,7 @@ Every ring node and the tracking output are tapped by the same NAND2 cell. Its t
 
 ## Results
 
-Every row is judged on the drawn core's extracted view (capacitance only, `layout/extracted_view.py`), with the code and trim drivers and the detector on the schematic. The figures come from the whole sign-off run of `.ci/run` on a clean clone of commit 38097d8 with an empty HOME (`signoff run` on signoff/lamina.toml, signoff/lamina_core.toml and signoff/lamina_chain.toml, runs in `build/signoff/*/spec`). That run took 28 minutes on 8 cores and 147 CPU-minutes (doc/run-time.md). It ended with SIGNOFF OPEN for the macro and SIGNOFF PASS for the core and the chain. The later commits change documents, the reasons in `signoff/pending` and the list of drawn cells that `make layout-check` checks alone, and `.ci/run` on a clean clone of b44dbc0 ended the same way with the same figures. That run shared the machine with other simulations, so its 60 minutes are no measure of the sign-off's time.
+Every transistor row is judged on the drawn core's extracted view (capacitance only, `layout/extracted_view.py`), with the code and trim drivers and the detector on the schematic. The model's rows run the model on figures that its bench measures on the extracted chain and core at each corner, and the logic's rows come from Icarus and the OpenROAD flow. The figures come from the whole sign-off run of `.ci/run` on a clean clone of commit d368a05 with an empty HOME (`signoff run` on signoff/lamina.toml, signoff/lamina_core.toml and signoff/lamina_chain.toml, runs in `build/signoff/*/spec`). That run took 39 minutes on 8 cores and 196 CPU-minutes, against the specification's aim of 30 minutes and the budget of 200 CPU-minutes (doc/run-time.md; the wall time stands in signoff/pending as ci_wall_time). The later commits change only documents and the reasons in `signoff/pending`. It ended with SIGNOFF OPEN for the macro and SIGNOFF PASS for the core and the chain. doc/datasheet.md holds the same rows with their margins, and the macro's curves.
 
 | Row | Limit | Typical | Other corners | Status |
 |---|---|---|---|---|
@@ -36,21 +36,33 @@ Every row is judged on the drawn core's extracted view (capacitance only, `layou
 | power | at most 2 mW, typical | 1.80 mW | | met |
 | duty_trimmed | 47% to 53% | 53.8% | 53.4%, 54.1%, 54.1% | missed |
 | duty_untrimmed | printed | 56.8% | 56.0%, 57.3%, 57.8% | printed |
-| duty_mismatch | 46% to 54%, 8 samples | 52.0% to 56.9% | | missed |
+| duty_mismatch | 46% to 54%, 8 samples | 52.1% to 56.9% | | missed |
 | detector_sign | 0 wrong decisions | 0 | 0, 0, 0 | met |
 | function_typical | 46% to 54% | 53.8% | | met |
-| function | 46% to 54% | 53.8% | 53.4%, 54.1%, 54.3% | missed |
+| function | 46% to 54% | 53.8% | 53.4%, 54.2%, 54.4% | missed |
 | startup | at most 20 ns | 1.4 ns | 6.5 ns, 3.8 ns, 0.7 ns | met |
 | core_top (own limit, the core alone) | at least 2.4 GHz | 3.99 GHz | 2.42, 2.44, 6.19 GHz | met |
 | chain_stage (own limit, the chain alone) | at most 139 ps at code 0 | 82.9 ps | 135.4, 134.7, 53.8 ps | met |
-| model_frequency, search_code, search_time | | | | not built |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_routed | | | | not built |
+| model_frequency (model) | at most 5% | 0.81% | 1.85%, 1.45%, 0.52% | met |
+| search_code (model) | at most 1 code | 0 | 0, 1, 0 | met |
+| search_time (model) | at most 64 cycles | 9 | 9, 9, 9 | met |
+| logic_bench (Icarus) | 0 failures | 0 | | met |
+| logic_reset (Icarus) | 0 unknown outputs | 0 | | met |
+| flow_setup (OpenROAD, slow corner, 5% derate) | at least 0 ns | 6.53 ns | | met |
+| flow_hold (OpenROAD, fast corner, 5% derate) | at least 0 ns | 0.148 ns | | met |
+| flow_routed | 0 violations | 0 | | met |
 
 The other corners are ss_1p08V_m20C, ss_1p08V_85C and ff_1p32V_m20C, in that order. A worst duty is the value farthest from 50%, with its sign.
 
 Every code is whole in both modes at every corner. The doubled top code runs at 3.99 GHz at typical and 6.19 GHz at ff_1p32V_m20C, 12% to 13% slower than the schematic, because each ring node carries about 13 fF of extracted wiring against the schematic's 3 fF (doc/ring-wire-route.md). The duty misses because the tracking nodes carry about as much wiring as the ring nodes and not 0.75 of it. The part that does not scale with the bank is a fixed time on the tracking path, so after trim code 6, the best at code 8 (50.7% at typical), the duty falls from 53.8% at code 0 to 48.9% at code 15 at typical (doc/core-extraction.md). On the schematic the same rows read 49.0% to 52.4% after trim (run at 560a4d6, doc/run-time.md).
 
-Over the eight mismatch samples, three hold every code within 46% to 54%. Samples 1, 3, 6, 7 and 8 read 55.7%, 54.8%, 56.7%, 56.9% and 56.9%, at codes 0 to 3 only. The detector's own offset is within 0.11% of duty at every corner (detect: offset_pct). Across each change of dbl after the trim logic's reset the narrowest clk_out pulse is at least 0.95 of the doubled mode's narrowest steady pulse at the code then in force, at every corner and in every sample (top: handover_ratio). `signoff/pending` lists every open row and part with its reason, and `make check` prints it.
+Over the eight mismatch samples, three hold every code within 46% to 54%. Samples 1, 3, 6, 7 and 8 read 55.7%, 54.8%, 56.8%, 56.9% and 56.9%, at codes 0 to 3 only. The detector's own offset is within 0.11% of duty at every corner (detect: offset_pct). Across each change of dbl after the trim logic's reset the narrowest clk_out pulse is at least 0.95 of the doubled mode's narrowest steady pulse at the code then in force, at every corner and in every sample (top: handover_ratio). `signoff/pending` lists every open row and part with its reason, and `make check` prints it.
+
+## Model and trim logic
+
+`model/lamina_dco.sv` is a real-number timed model of the macro with the macro's pins. It reads its parameters from a table: the ring stage delay t_s per code, the doubled duty at code 8 for each trim code with the half leg off and on, and the detector's offset. Each ring edge comes 3 t_s after the last, so the ring period is 6 t_s. Each ring edge starts a doubled pulse of t_d = 2 beta t_s, with beta = 1.5 times the duty at code 8, so the doubled duty is 2 t_d / T. The detector averages clk_out's duty over the whole cycles since the last falling edge of clk_ref and decides on the next rising edge. The bench model (`measure/model_bench.py`) measures the stage delay per code on the extracted lamina_chain (n1 to n2, both edges), and the duty per trim code and the ring's frequency per code in both modes on one short run of the extracted core, at each corner. It then runs the model with lamina_trim in Icarus and compares the model's frequency per code with the core's.
+
+lamina_trim's search runs on the falling edge of clk_ref and takes 9 reference cycles from the release of rst_n. rst_n clears the search at once, but its release must come from logic on the rising edge of clk_ref, as the flow's constraints take it (`flow/lamina_trim.sdc`), because the search's state has no synchroniser of its own. The logic's testbench (`benches/trim_logic_tb.sv`) runs lamina_trim around the model on 13 cases (`tests/cases/trim_cases.py`): the eight best codes, the case whose nearest code is one above the floor, a duty a hair above and below 50%, and a detector offset of either sign, each with resets during and after the search. The reset test (`benches/trim_reset_tb.sv`) counts unknown output bits from time 0. `flow/trim_flow.sh` takes lamina_trim through the kit's stock OpenROAD flow up to routing and times it with OpenSTA, one corner at a time, with a 5% derate.
 
 ## Layout
 

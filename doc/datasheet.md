@@ -15,7 +15,7 @@ lamina-clock is a hard macro for an all-digital PLL on IHP SG13G2, built from 1.
 | clk_out | output | the clock, into 50 fF |
 | cmp | output | comparator decision, 1 when the duty of clk_out is above 50% |
 
-lamina_trim takes the PLL's word (code_in[3:0], dbl_in), runs its search after rst_n is released, and drives code, dbl, trim and det_en. While the search runs it holds code 8 in doubled mode. The search takes 9 reference cycles.
+lamina_trim takes the PLL's word (code_in[3:0], dbl_in), runs its search after rst_n is released, and drives code, dbl, trim and det_en. While the search runs it holds code 8 in doubled mode. The search takes 9 reference cycles. rst_n clears the search at once, and its release must come from logic on the rising edge of clk_ref.
 
 ## Operating conditions
 
@@ -29,7 +29,7 @@ lamina_trim takes the PLL's word (code_in[3:0], dbl_in), runs its search after r
 
 ## Rows of the specification
 
-Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of commit b44dbc0 (`signoff run signoff/lamina.toml`, report and spec tables in build/signoff/lamina/). It took 60 minutes on 8 cores shared with other work, and ended with SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn core's and the chain's own configurations (DRC, LVS, extraction and their own rows). The sweep, duty and top benches simulate the drawn core's extracted view (capacitance only), with the code and trim drivers and the detector as schematics around it and, in the top bench, lamina_trim by d_cosim. The detect bench drives the detector alone. signoff's own tables of the run label every figure "on the schematic", although the netlists of those runs hold the extracted core. The margin is the distance to the nearer limit at the worst corner, negative where the row is missed, and for duty it is in points of duty. The rows of the model, the trim logic's bench and its flow are not built yet, and the run reports their benches as missing, so they have no figure.
+Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of commit d368a05 (`signoff run signoff/lamina.toml`, report and spec tables in build/signoff/lamina/), which ended with SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn core's and the chain's own configurations (DRC, LVS, extraction and their own rows). The sweep, duty and top benches simulate the drawn core's extracted view (capacitance only), with the code and trim drivers and the detector as schematics around it and, in the top bench, lamina_trim by d_cosim. The detect bench drives the detector alone. The model bench measures the extracted lamina_chain and core and runs the model (model figures). The trim logic's rows come from Icarus and from the OpenROAD flow, which times its own slow and fast corners in one run, so they stand under tt. signoff's own tables of the run label every figure "on the schematic", although the netlists of those runs hold the extracted core. The margin is the distance to the nearer limit at the worst corner, negative where the row is missed, and for duty it is in points of duty.
 
 | Row | Limit | tt | ss, -20 C | ss, 85 C | ff | Margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -42,25 +42,25 @@ Every figure below comes from the whole sign-off run of `.ci/run` on a clean clo
 | duty_trimmed | 47% to 53% | 53.79% | 53.40% | 54.14% | 54.12% | -1.14% | missed |
 | duty_trimmed_stretch | 48% to 52% | 53.79% | 53.40% | 54.14% | 54.12% | -2.14% | stretch, not reached |
 | duty_untrimmed | printed | 56.79% | 56.04% | 57.26% | 57.79% | | printed |
-| duty_mismatch | 46% to 54%, 8 samples at tt | 52.05% to 56.90% | | | | -2.90% | missed |
+| duty_mismatch | 46% to 54%, 8 samples at tt | 52.07% to 56.92% | | | | -2.92% | missed |
 | detector_sign | 0 wrong decisions | 0 | 0 | 0 | 0 | 0 | met |
-| function_typical | 46% to 54%, tt only | 53.83% | | | | 0.17% | met |
-| function | 46% to 54% | 53.83% | 53.40% | 54.15% | 54.33% | -0.33% | missed |
+| function_typical | 46% to 54%, tt only | 53.85% | | | | 0.15% | met |
+| function | 46% to 54% | 53.85% | 53.42% | 54.17% | 54.35% | -0.35% | missed |
 | startup | at most 20 ns | 1.40 ns | 6.51 ns | 3.78 ns | 0.70 ns | 13.5 ns | met |
-| model_frequency | at most 5% | | | | | | not built yet |
-| search_code | at most 1 code | | | | | | not built yet |
-| search_time | at most 64 cycles | | | | | | not built yet |
-| logic_bench | 0 failures, tt only | | | | | | not built yet |
-| logic_reset | 0 unknown outputs, tt only | | | | | | not built yet |
-| flow_setup | at least 0 ns | | | | | | not built yet |
-| flow_hold | at least 0 ns | | | | | | not built yet |
-| flow_routed | 0 violations | | | | | | not built yet |
+| model_frequency | at most 5% | 0.81% | 1.85% | 1.45% | 0.52% | 3.15% | met |
+| search_code | at most 1 code | 0 | 0 | 1 | 0 | 0 | met |
+| search_time | at most 64 cycles | 9 | 9 | 9 | 9 | 55 | met |
+| logic_bench | 0 failures, tt only | 0 | | | | 0 | met |
+| logic_reset | 0 unknown outputs, tt only | 0 | | | | 0 | met |
+| flow_setup | at least 0 ns, the flow's slow corner | 6.53 ns | | | | 6.53 ns | met |
+| flow_hold | at least 0 ns, the flow's fast corner | 0.148 ns | | | | 0.148 ns | met |
+| flow_routed | 0 violations | 0 | | | | 0 | met |
 
 The columns after the limit are tt_1p20V_27C, ss_1p08V_m20C, ss_1p08V_85C and ff_1p32V_m20C. A worst duty is the figure farthest from 50%, with its sign. Missed rows stand in signoff/pending with their reasons. In short, the tracking nodes of the drawn core carry about as much wiring as the ring nodes rather than 0.75 of it, so a fixed time adds to the tracking delay and the duty after trim falls from about 54% at code 0 to 49% at code 15 (Extraction of the drawn core, What follows).
 
 ## Curves
 
-The curves come from runs of `signoff sim signoff/lamina.toml BENCH --corner NAME` in a work tree whose circuits, layout, benches and measurement scripts equal those of commit b44dbc0, with the drawn core's extracted view as in the sign-off. The figures of these runs equal the sign-off's at every corner. `make datasheet` reruns them and writes the pictures with doc/datasheet/plot.py.
+The curves come from runs of `signoff sim signoff/lamina.toml BENCH --corner NAME` in a work tree whose circuits, layout, benches and measurement scripts equal those of commit b44dbc0, with the drawn core's extracted view as in the sign-off. Their figures equal those of the sign-off run of b44dbc0 at every corner, and those of d368a05 except for the top bench, whose hand-over to the PLL's word now comes 10 ns earlier; its start-up, in the picture below, is the same. `make datasheet` reruns them and writes the pictures with doc/datasheet/plot.py.
 
 ![Frequency against code](datasheet/frequency.png)
 
@@ -88,7 +88,13 @@ clk_out and vdd over the first 8 ns of the top run at tt_1p20V_27C, in which lam
 
 ![Phase noise estimate](datasheet/phase_noise.png)
 
-The noise current of a ring stage at its switching point (left) and the phase-noise estimate from it (right) at codes 0 and 15, tt_1p20V_27C, described below. This run is not a `signoff sim` run: benches/noise.sp has no entry in signoff/lamina.toml yet, so it was run by ngspice behind the same tt header and leaf netlists (lamina_vdi, lamina_tap) that `signoff sim` uses. The stage is the schematic leaf with the extracted wiring added as a capacitor, not the extracted core.
+The noise current of a ring stage at its switching point (left) and the phase-noise estimate from it (right) at codes 0 and 15, tt_1p20V_27C, described below. The picture was made from a run of benches/noise.sp by ngspice behind the same tt header and leaf netlists (lamina_vdi, lamina_tap) that `signoff sim` uses. `signoff sim signoff/lamina.toml noise --corner tt_1p20V_27C` on the same tree (the bench noise, which no row reads) prints the same figures to five digits, and `make datasheet` takes it from there. The stage is the schematic leaf with the extracted wiring added as a capacitor, not the extracted core.
+
+## Layout
+
+![The drawn core](lamina_core.png)
+
+The core (ring, tracking chain, taps, mode muxes, splitters, doubler, select and output taper) as drawn by layout/lamina_core.tcl, 44.8 um by 49.6 um, written by doc/render_layout.py from the GDS of `make layout`. It passes the kit's DRC and LVS in signoff/lamina_core.toml, and every row above is simulated on its extracted view.
 
 ## Phase noise
 
