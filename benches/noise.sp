@@ -19,6 +19,7 @@ vbb1 sb1 0 {vdd*(1-c1)}
 vbb2 sb2 0 {vdd*(1-c2)}
 vbb3 sb3 0 {vdd*(1-c3)}
 * The line resistors are noiseless, because the macro's code drivers are not part of this estimate.
+* 100 ohm in place of 1 kohm left code 0 unchanged and moved code 15 by 0.2 dB (--at rline=100).
 rb0 s0 b0 {rline} noisy=0
 rb1 s1 b1 {rline} noisy=0
 rb2 s2 b2 {rline} noisy=0
