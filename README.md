@@ -56,7 +56,7 @@ The other corners are ss_1p08V_m20C, ss_1p08V_85C and ff_1p32V_m20C, in that ord
 
 Every code is whole in both modes at every corner. The doubled top code runs at 3.99 GHz at typical and 6.19 GHz at ff_1p32V_m20C, 12% to 13% slower than the schematic, because each ring node carries about 13 fF of extracted wiring against the schematic's 3 fF (doc/ring-wire-route.md). The duty misses because the tracking nodes carry about as much wiring as the ring nodes and not 0.75 of it. The part that does not scale with the bank is a fixed time on the tracking path, so after trim code 6, the best at code 8 (50.7% at typical), the duty falls from 53.8% at code 0 to 48.9% at code 15 at typical (doc/core-extraction.md). On the schematic the same rows read 49.0% to 52.4% after trim (run at 560a4d6, doc/run-time.md).
 
-Over the eight mismatch samples, three hold every code within 46% to 54%. Samples 1, 3, 6, 7 and 8 read 55.7%, 54.8%, 56.8%, 56.9% and 56.9%, at codes 0 to 3 only. The detector's own offset is within 0.11% of duty at every corner (detect: offset_pct). Across each change of dbl after the trim logic's reset the narrowest clk_out pulse is at least 0.95 of the doubled mode's narrowest steady pulse at the code then in force, at every corner and in every sample (top: handover_ratio). `signoff/pending` lists every open row and part with its reason, and `make check` prints it.
+Over the eight mismatch samples, three hold every code within 46% to 54%. Samples 1, 3, 6, 7 and 8 read 55.7%, 54.8%, 56.8%, 56.9% and 56.9%, at codes 0 to 3 only. Without mismatch the detector's own offset is within 0.11% of duty at every corner (detect: offset_pct). Over mismatch its comparator's input pair gives about 5 mV sigma, and on the schematic three of the eight samples at typical decided a 1% duty error wrongly (doc/failures/det-comparator-mismatch.md). Across each change of dbl after the trim logic's reset the narrowest clk_out pulse is at least 0.95 of the doubled mode's narrowest steady pulse at the code then in force, at every corner and in every sample (top: handover_ratio). `signoff/pending` lists every open row and part with its reason, and `make check` prints it.
 
 ## Model and trim logic
 
