@@ -25,7 +25,7 @@ Every ring node and the tracking output are tapped by the same NAND2 cell. Its t
 
 ## Results
 
-Every transistor row is judged on the drawn core's extracted view (capacitance only, `layout/extracted_view.py`), with the code and trim drivers and the detector on the schematic. The model's rows run the model on figures that its bench measures on the extracted chain and core at each corner, and the logic's rows come from Icarus and the OpenROAD flow. The figures come from the whole sign-off run of `.ci/run` on a clean clone of commit d368a05 with an empty HOME (`signoff run` on signoff/lamina.toml, signoff/lamina_core.toml and signoff/lamina_chain.toml, runs in `build/signoff/*/spec`). That run took 39 minutes on 8 cores and 196 CPU-minutes, against the specification's aim of 30 minutes and the budget of 200 CPU-minutes (doc/run-time.md; the wall time stands in signoff/pending as ci_wall_time). A second run on a clean clone of 0d8f186, whose changes from d368a05 are a comment in the noise bench (which no row runs) and documents, ended the same way with the same figures in 37 minutes and 202 CPU-minutes, 2 over the budget, so the CPU time stands in `signoff/pending` as well (ci_wall_time). It ended with SIGNOFF OPEN for the macro and SIGNOFF PASS for the core and the chain. doc/datasheet.md holds the same rows with their margins, and the macro's curves.
+Every transistor row is judged on the drawn core's extracted view (capacitance only, `layout/extracted_view.py`), with the code and trim drivers and the detector on the schematic. The model's rows run the model on figures that its bench measures on the extracted chain and core at each corner, and the logic's rows come from Icarus and the OpenROAD flow. The figures come from the whole sign-off run of `.ci/run` on a clean clone of commit d368a05 with an empty HOME (`signoff run` on signoff/lamina.toml, signoff/lamina_core.toml and signoff/lamina_chain.toml, runs in `build/signoff/*/spec`). That run took 39 minutes on 8 cores and 196 CPU-minutes, against the specification's aim of 30 minutes and the budget of 200 CPU-minutes (doc/run-time.md; the wall time stands in signoff/pending as ci_wall_time). A second run on a clean clone of 0d8f186, whose changes from d368a05 are a comment in the noise bench (which no row runs) and documents, ended the same way with the same figures in 37 minutes and 202 CPU-minutes, 2 over the budget, so the CPU time stands in `signoff/pending` as well (ci_wall_time). The latest run, on a clean clone of 029648c, whose changes from 0d8f186 are documents only, ended the same way with the same figures in 43 minutes and 230 CPU-minutes: each bench's runs took 10% to 25% longer than at d368a05 with the same decks (doc/run-time.md). It ended with SIGNOFF OPEN for the macro and SIGNOFF PASS for the core and the chain. doc/datasheet.md holds the same rows with their margins, and the macro's curves.
 
 | Row | Limit | Typical | Other corners | Status |
 |---|---|---|---|---|

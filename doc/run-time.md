@@ -30,7 +30,7 @@ Three changes then brought the run back within its CPU budget, each checked agai
 
 A duty bench with 6 ns of dwell instead of 8 ns was tried in the run at d3dc434 and not kept. At ss_1p08V_85C the window after the 2.5 ns settling then held less than two ring periods at codes 8 to 15, and duty_trim_worst read 44.0% instead of 54.1%. That run took 35 minutes and 183 CPU-minutes.
 
-The run at d368a05, with the duty bench back at 8 ns, took 39 minutes on 8 cores and 196 CPU-minutes: a minute for the build, 27.5 minutes for the rows, 10 for the faults and 1.5 for the core's and chain's own configurations. Each bench's runs took as long as at a0f7e56 (top at typical and its samples 447 s to 501 s, top at ff_1p32V_m20C 793 s, duty 313 s to 357 s, sweep 254 s to 286 s, detect 281 s to 296 s, model 114 s to 132 s). A second run on a clean clone of 0d8f186, with the same decks, took 37 minutes and 202 CPU-minutes, so the run lies within about 3% of the 200 CPU-minutes and can pass it. The faults run one after another, each with its own build: the detector's four runs, then the model's four after the core is drawn and extracted again, then the logic bench.
+The run at d368a05, with the duty bench back at 8 ns, took 39 minutes on 8 cores and 196 CPU-minutes: a minute for the build, 27.5 minutes for the rows, 10 for the faults and 1.5 for the core's and chain's own configurations. Each bench's runs took as long as at a0f7e56 (top at typical and its samples 447 s to 501 s, top at ff_1p32V_m20C 793 s, duty 313 s to 357 s, sweep 254 s to 286 s, detect 281 s to 296 s, model 114 s to 132 s). A second run on a clean clone of 0d8f186, with the same decks, took 37 minutes and 202 CPU-minutes, so the run lies within about 3% of the 200 CPU-minutes and can pass it. The latest run, on a clean clone of 029648c, whose changes from 0d8f186 are documents only, took 43 minutes and 230 CPU-minutes (the wall time and the user plus system time of the whole `.ci/run`, read by /usr/bin/time). Each bench's runs took 10% to 25% longer than at d368a05 with the same decks and the same figures: top at typical and its samples 537 s to 605 s, top at ff_1p32V_m20C 850 s, duty 391 s to 448 s, sweep 317 s to 374 s, detect 324 s to 356 s, model 137 s to 152 s. So the budget is missed by 15% on this run, not only by the noise between runs. The faults run one after another, each with its own build: the detector's four runs, then the model's four after the core is drawn and extracted again, then the logic bench.
 
 signoff starts the runs in the order of the rows in the limits file. The top runs at the four corners serve the last rows (function and startup), so they start after the samples and the detector runs, and the run at ff_1p32V_m20C starts 12 minutes in and ends the rows 10 minutes later. With this order the rows end with the top run at ff_1p32V_m20C, which starts once the samples and the detector runs have freed their cores.
 
